@@ -1,0 +1,174 @@
+"""Square met5 spiral with a met4 underpass and a met5 resistor marker.
+
+The marker (Magic rm5, GDS 72/13) over a short piece of terminal B makes Magic
+extract sky130_fd_pr__res_generic_m5 between ports A and B, so that LVS sees a
+kit device and not a short; all the spiral's metal lies on net A.
+"""
+from chitank import tech
+from chitank.geometry import EAST, NORTH, WEST, SOUTH, Segment, clockwise, rect_of
+from chitank.magic import Tcl
+from chitank.primitives import ParameterError, name_part, number
+
+_DIRS = (EAST, NORTH, WEST, SOUTH)  # counter-clockwise, inward
+MARKER_LENGTH_UM = 2.0  # short piece of terminal B under rm5; its resistance is milliohms
+
+
+def _nm(x_um):
+    return round(x_um * 1000)
+
+
+class SquareSpiral:
+    """n turns (in quarter turns), width w_um, spacing s_um, outer size dout_um.
+
+    Origin at the spiral's centre; the outer edge spans -dout/2 .. dout/2.
+    """
+
+    shape = "square"
+    primitive = "spiral_square"
+    defaults = {"underpass": "met4"}
+    keys = ("n", "w", "s", "dout", "underpass")
+
+    def __init__(self, n, w, s, dout, underpass="met4"):
+        self.n = number("n", n)
+        self.w_um = number("w", w)
+        self.s_um = number("s", s)
+        self.dout_um = number("dout", dout)
+        self.underpass = underpass
+        self.check()
+
+    @property
+    def name(self):
+        return (f"{self.primitive}_n{name_part(self.n)}_w{name_part(self.w_um)}"
+                f"_s{name_part(self.s_um)}_d{name_part(self.dout_um)}")
+
+    @property
+    def din_um(self):
+        """Inner diameter, Mohan's convention: dout - 2 n w - 2 (n - 1) s."""
+        return self.dout_um - 2 * self.n * self.w_um - 2 * (self.n - 1) * self.s_um
+
+    def check(self):
+        r = tech.rules()
+        g_nm = _nm(r["grid_um"])
+        if self.underpass != "met4":
+            raise ParameterError(f"underpass = {self.underpass!r}: only met4 is drawn")
+        if self.n < 1 or abs(self.n * 4 - round(self.n * 4)) > 1e-9:
+            raise ParameterError(f"n = {self.n:g}: turns must be a whole number of quarter turns, at least 1")
+        if self.w_um < r["met5_width_um"] - 1e-9:
+            raise ParameterError(f"w = {self.w_um:g} um is below the met5 width rule "
+                                 f"{r['met5_width_um']:g} um (met5.1)")
+        if self.s_um < r["met5_space_um"] - 1e-9:
+            raise ParameterError(f"s = {self.s_um:g} um is below the met5 spacing rule "
+                                 f"{r['met5_space_um']:g} um (met5.2)")
+        for key, v, step in (("w", self.w_um, 2 * g_nm), ("dout", self.dout_um, 2 * g_nm),
+                             ("s", self.s_um, g_nm)):
+            if abs(v * 1000 - round(v * 1000)) > 1e-6 or _nm(v) % step:
+                raise ParameterError(f"{key} = {v:g} um is off the {step} nm step that puts every "
+                                     f"centreline on the {g_nm} nm grid")
+        if self.din_um <= 0:
+            raise ParameterError(f"inner diameter din = dout - 2nw - 2(n-1)s = {self.din_um:g} um "
+                                 "is zero or less: the turns do not fit in dout")
+        last = self._turn_lengths_nm()[-1]
+        if last <= 0:
+            raise ParameterError(f"the innermost segment would be {last / 1000:g} um long: "
+                                 f"din = {self.din_um:g} um leaves no room inside the spacing s")
+
+    def _turn_lengths_nm(self):
+        a = _nm(self.dout_um) - _nm(self.w_um)
+        p = _nm(self.w_um) + _nm(self.s_um)
+        count = round(4 * self.n)
+        return [a if k == 0 else a - p * ((k - 1) // 2) for k in range(count)]
+
+    def _lead_stack_nm(self):
+        """Distances from the centre, along a lead, of the B stack: via, marker, pad."""
+        half = _nm(self.dout_um) // 2
+        w, s = _nm(self.w_um), _nm(self.s_um)
+        via_c = half + s + w // 2
+        marker = (half + s + w, half + s + w + _nm(MARKER_LENGTH_UM))
+        end = marker[1] + w
+        return via_c, marker, end
+
+    def segments(self):
+        """Centreline segments from port A to port B, current A to B positive."""
+        w = _nm(self.w_um)
+        a = _nm(self.dout_um) - w
+        x, y = -a // 2, -a // 2
+        turns = []
+        for k, length in enumerate(self._turn_lengths_nm()):
+            d = _DIRS[k % 4]
+            nx, ny = x + d[0] * length, y + d[1] * length
+            turns.append(((x, y), (nx, ny), "met5", "turn"))
+            x, y = nx, ny
+        inner = (x, y)
+        d_last = _DIRS[(len(turns) - 1) % 4]
+        u = clockwise(d_last)  # outward: the spiral turns counter-clockwise inward
+        via_c, _marker, end = self._lead_stack_nm()
+        # outer via on the outward line through the inner end
+        if u[0]:
+            q = (u[0] * via_c, inner[1])
+            b_end = (u[0] * end, inner[1])
+        else:
+            q = (inner[0], u[1] * via_c)
+            b_end = (inner[0], u[1] * end)
+        start = turns[0][0]
+        d0 = _DIRS[0]
+        a_end = (start[0] - d0[0] * (end - a // 2), start[1])
+        pieces = [(a_end, start, "met5", "lead")] + turns + [
+            (inner, q, "met4", "underpass"), (q, b_end, "met5", "lead")]
+        um = lambda p_: (p_[0] / 1000.0, p_[1] / 1000.0)
+        return [Segment(um(p0), um(p1), self.w_um, layer, 1, role) for p0, p1, layer, role in pieces]
+
+    def draw(self):
+        """Magic Tcl for the cell."""
+        r = tech.rules()
+        segs = self.segments()
+        t = Tcl(self.name)
+        w = self.w_um
+        h = w / 2.0
+        turns = [s_ for s_ in segs if s_.role == "turn"]
+        under = [s_ for s_ in segs if s_.role == "underpass"][0]
+        lead_a, lead_b = segs[0], segs[-1]
+        for seg in turns:
+            t.box(tech.MET5, *rect_of(seg))
+        t.box(tech.MET4, *rect_of(under))
+        # A lead: from the outer corner's edge outward, port on its last w
+        ax0, ay = lead_a.start
+        t.box(tech.MET5, ax0, ay - h, lead_a.end[0] - h, ay + h)
+        t.port("A", tech.MET5, ax0, ay - h, ax0 + w, ay + h, 1)
+        # B: via square on met5, marker, pad
+        (qx, qy), (bx, by) = lead_b.start, lead_b.end
+        ux = (bx > qx) - (bx < qx)
+        uy = (by > qy) - (by < qy)
+        via_c, (m0, m1), end = [v for v in self._lead_stack_nm()]
+
+        def span(d0_nm, d1_nm):
+            """Box from d0 to d1 along the outward line through q, w wide."""
+            d0, d1 = d0_nm / 1000.0, d1_nm / 1000.0
+            if ux:
+                xs = sorted((ux * d0, ux * d1))
+                return (xs[0], qy - h, xs[1], qy + h)
+            ys = sorted((uy * d0, uy * d1))
+            return (qx - h, ys[0], qx + h, ys[1])
+
+        t.box(tech.MET5, *span(via_c - _nm(w) // 2, m0))
+        t.box(tech.RM5, *span(m0, m1))
+        t.box(tech.MET5, *span(m1, end))
+        t.port("B", tech.MET5, *span(m1, end), 2)
+        e = r["met5_via4_enclosure_um"]
+        for (cx, cy) in (under.start, under.end):
+            t.box(tech.VIA4, cx - h + e, cy - h + e, cx + h - e, cy + h - e)
+        return t
+
+    def marker_wl_um(self):
+        """Width and length of the marker resistor as Magic extracts it."""
+        return self.w_um, MARKER_LENGTH_UM
+
+    def schematic(self):
+        """SPICE schematic of the cell, written from its parameters, apart from the layout."""
+        w, l_um = self.marker_wl_um()
+        return (f"* {self.name}: square met5 spiral n={self.n:g} w={self.w_um:g} s={self.s_um:g} "
+                f"dout={self.dout_um:g} um\n"
+                "* written by chitank.primitives.spiral from the cell's parameters; the met5 marker\n"
+                "* resistor stands between the ports for LVS (the spiral's metal is net A)\n"
+                f".subckt {self.name} A B\n"
+                f"R1 A B {tech.M5_RESISTOR} w={w:g} l={l_um:g}\n"
+                ".ends\n")

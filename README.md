@@ -1,0 +1,61 @@
+# chitank
+
+chitank is a Python library of SKY130 layout primitives for RF tiles: met5
+square and octagonal spirals, a slotted patterned ground shield, cap_mim_m3_1
+switched banks, cross-coupled pairs with dummies, mirrors and guard rings. Each
+primitive is a generator that takes its parameters in um, refuses illegal ones
+with the rule they break, and writes Magic Tcl; Magic draws the cell. An
+inductor model written as code follows the spiral as drawn. The library is
+proved by one 2.4 GHz LC VCO, drawn in xschem, laid out whole and benched in
+ngspice.
+
+What is built now: the Tcl emitter (`chitank/magic.py`), the kit's rules
+(`chitank/tech.py`), the square met5 spiral (`chitank/primitives/spiral.py`) and
+its test cells (`designs/primitives/cells.toml`), clean in DRC, LVS and
+extraction. Everything not built yet, or not met, is a row of
+`signoff/pending`, which CI prints.
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind (the EDA tools, `signoff` and the
+sky130A kit under `$PDK_ROOT` come with it), from a clone:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: sets up `build/venv` from `pyproject.toml`, builds every layout and netlist from source (`make primitives`, `make vco`), then signs off the VCO (`signoff run signoff/vco.toml`) |
+| `make test` | sets up `build/venv` from `pyproject.toml` and passes the tests (pytest) |
+
+`make signoff-primitives` signs off the primitive test cells
+(`signoff run signoff/primitives.toml`). CI runs `bash .ci/run`, which calls
+`make test`, builds everything, runs `signoff run` whole on both
+configurations, fails when either fails, and prints `signoff/pending` and each
+step's wall time.
+
+## Tools the project needs
+
+| tool | for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows at every corner. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands on `signoff/pending` |
+| Magic | draws the cells from the generators' Tcl, with the kit's magicrc; writes .mag and GDS |
+| ngspice | the benches |
+| KLayout (its Python module) | the layout checks |
+| xschem | the VCO schematic |
+| Python 3.11 with numpy and klayout, pytest for the tests | the library; installed into `build/venv` by the Makefile |
+
+## The specification
+
+`signoff/primitives.limits.toml` and `signoff/vco.limits.toml` are locked
+copies of the specification; `signoff/primitives.toml` and `signoff/vco.toml`
+include them. `signoff/pending` lists every row, cell and fault of the
+specification not yet built or met, with its reason.
+
+## Layout
+
+```
+chitank/            the library: magic.py tech.py geometry.py cells.py build.py primitives/
+designs/primitives/ cells.toml: the primitive test cells and their parameters
+designs/vco/        the VCO (not drawn yet)
+signoff/            primitives.toml vco.toml, the locked limits, pending
+tests/              test_*.py; cases/ (inputs written here); fixtures/ (from elsewhere); faults/
+docs/               budget.md (CI cost), review.md (the project's review table)
+```

@@ -45,7 +45,7 @@ def load(path):
         where = f"{path}: cell {i}"
         if not isinstance(entry, dict) or "primitive" not in entry:
             raise CellsError(f"{where}: no primitive named")
-        cls = PRIMITIVES.get(entry["primitive"])
+        cls = PRIMITIVES.get(entry["primitive"]) if isinstance(entry["primitive"], str) else None
         if cls is None:
             raise CellsError(f"{where}: unknown primitive {entry['primitive']!r} "
                              f"(known: {sorted(PRIMITIVES)})")

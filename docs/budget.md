@@ -1,0 +1,41 @@
+# CI budget
+
+The limit: a whole `.ci/run` ends within 60 minutes on 2 cores (design review
+R10). Each issue that adds runs measures them and updates this page.
+
+## Measured
+
+Runs: `bash .ci/run` on a fresh clone of commit da30e89, with an empty HOME,
+on 2026-12-25; once on all 8 cores of the session's machine and once held to
+2 cores with `taskset -c 0,1`. The step times are what `.ci/run` printed.
+
+| step | what it runs | wall time, 8 cores | wall time, 2 cores | unit |
+|---|---|---|---|---|
+| install | tool check, `make venv` (venv from pyproject.toml; pytest from PyPI) | 10 | 10 | s |
+| test | `make test`: 60 tests | 1 | 1 | s |
+| build-primitives | `make primitives`: 5 square spiral cells, Tcl, Magic, GDS, SPICE | 2 | 2 | s |
+| build-vco | `make vco`: not drawn yet | 0 | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: 5 cells, drc, lvs, pex, lock, spec (model row open) | 5 | 5 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | 0 | s |
+| total | | 18 | 18 | s |
+
+One primitive cell's sign-off: `signoff run` on a copy of
+signoff/primitives.toml cut to the one cell spiral_square_n3_w12_s2_d300,
+2026-12-25, on 2 cores (`taskset -c 0,1`), three runs: 4.84, 4.23 and 4.59 s
+wall (drc, lvs, pex, lock and spec together).
+
+## Plan (count x cost)
+
+The rows of the plan's budget (*chitank: architecture of the first release*,
+section 8), with the measured figure where a run exists. Rows not yet built
+keep the plan's estimate and say so.
+
+| item | runs | planned, on 2 cores | measured, on 2 cores | state |
+|---|---|---|---|---|
+| build and tests | - | 4 min | 13 s (install, test, builds) | measured, this page |
+| primitives sign-off (<= 12 cells) | 5 cells now | 5 min | 5 s for 5 cells; about 4.5 s for one | measured, this page; the model bench is not built yet |
+| vco DRC, LVS, pex | - | 3 min | - | not built yet |
+| edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
+| pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
+| faults with rebuilds | 6 + 3 | 5 min | - | not built yet |
+| total | | about 37 min of the 60 | 18 s | |

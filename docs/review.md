@@ -45,15 +45,14 @@ with the kit's tt models), not signed-off blocks; none runs at a process corner.
 | R10 | CI as first planned took about 110 min on 2 cores, over the 60. | the budget table from measured run times; CI wall time printed by `.ci/run` | *CI budget*, section Measured: `bash .ci/run` at da30e89, 2026-12-25, 18 s total on 2 cores (every step as printed by `.ci/run`); the rows of runs not built keep the plan's estimates (*CI budget*, section Plan) | in work (measured for what is built) |
 | R11 | If the primitives config could hold no pending row, the spiral, the read-back, both formulas and the model bench would all have to land at once. | this issue's CI: the primitives sign-off open on the model row alone, every square spiral cell passing drc, lvs and pex | S1: `SIGNOFF OPEN primitives (not signed off): 4 passed; open: spec`; drc, lvs, pex each 5 of 5 passed (lvs: "1 devices and 2 ports match" for each cell); the only failing item is `inductance_agreement: there is no [[bench]] named model yet [open: ...]` | met (S1); CI repeats the same run |
 | R12 | VBE/R alone moves the current 1.19x at ff and 0.82x at ss, and a reference on the core's pin lets a core sized for ss draw over 3 mA at ff. | the per-corner budget table in the design notes; current bench at every corner; the bias's current at ff, tt and ss printed | - | not built yet (chitank:vco:bias, vco:spec:core_current) |
-| R13 | The project's pending list may re-add any row still on the locked list, so a row once met can slip back unseen. | the lead's comparison of the pending list with the lock at each review | S2: `LOCK PASS`; "0 pending rows are not on the locked list"; the project's list holds 29 rows, the locked list 36; chitank:primitive:spiral_square, met by the square spiral, is on the locked list and not on the project's | met for this list (S2); deleting met rows from the locked list is the lead's at each review |
+| R13 | The project's pending list may re-add any row still on the locked list, so a row once met can slip back unseen. | a comparison of signoff/pending with the locked list (`signoff lock`) at each review | S2: `LOCK PASS`; "0 pending rows are not on the locked list"; the project's list holds 29 rows, the locked list 36; chitank:primitive:spiral_square, met by the square spiral, is on the locked list and not on the project's | met for this list (S2); met rows are deleted from the locked list at each review of the lock, outside this repository |
 
 ## 2. Second review of the plan (issue 6)
 
 The issue names "doc/design_review.rst"; the project keeps this one table. The issue was
 filed with no simulation. Each case was run in the shortest form that shows
 it, where one serves; the parts concerned are not built, so the rule that each must meet
-goes into its pending row (the replacement lines go to the lead, who edits the pending
-list).
+goes into its pending row (each rule is appended to that row's reason in signoff/pending).
 
 | case | in short | what was run | result | state |
 |---|---|---|---|---|

@@ -99,6 +99,15 @@ goes into its pending row (each rule is appended to that row's reason in signoff
 | 6 | r_ab_dc_mohm | 5.69 | mOhm | DC, A to B, tt models, 27 C | D6 |
 | 6 | netlist with parasitics = "rc" | none written | - | `magic exited with -11` | X6 |
 
+Second computations of the decks' figures (closed forms, evaluated in Python on
+2026-12-25):
+
+| figure | deck | closed form | closed form gives | deck printed |
+|---|---|---|---|---|
+| r_added_closed_ohm | D1 | reflected resistance (omega M)^2 Rr / (Rr^2 + (omega Lr)^2), at 2.44 GHz | 1.3664 ohm | 1.3664 ohm |
+| l_closed_nh - l_open_nh | D1 | reflected inductance -(omega M)^2 Lr / (Rr^2 + (omega Lr)^2) | -0.0547 nH | -0.0547 nH (4.7453 - 4.8000) |
+| f_ideal_ghz | D2 | 1 / (2 pi sqrt(L C)), 4.8 nH, 0.88 pF | 2.4488 GHz | 2.4488 GHz |
+
 Not run: any case at a process corner, with kit devices or with an extracted guard ring
 (none is drawn); a mutual inductance computed from the ring's and spiral's geometry (D1
 takes the issue's 0.6 nH); coupling between the spiral's sections (D2 takes none); a

@@ -130,15 +130,15 @@ class SquareSpiral:
         for seg in turns:
             t.box(tech.MET5, *rect_of(seg))
         t.box(tech.MET4, *rect_of(under))
-        # A lead: from the outer corner's edge outward, port on its last w
+        # A lead: runs west from the outer corner (segment 0 runs east); port on its last w
         ax0, ay = lead_a.start
-        t.box(tech.MET5, ax0, ay - h, lead_a.end[0] - h, ay + h)
+        t.box(tech.MET5, *rect_of(lead_a, extend_um=0))
         t.port("A", tech.MET5, ax0, ay - h, ax0 + w, ay + h, 1)
         # B: via square on met5, marker, pad
         (qx, qy), (bx, by) = lead_b.start, lead_b.end
         ux = (bx > qx) - (bx < qx)
         uy = (by > qy) - (by < qy)
-        via_c, (m0, m1), end = [v for v in self._lead_stack_nm()]
+        via_c, (m0, m1), end = self._lead_stack_nm()
 
         def span(d0_nm, d1_nm):
             """Box from d0 to d1 along the outward line through q, w wide."""

@@ -172,3 +172,115 @@ class SquareSpiral:
                 f".subckt {self.name} A B\n"
                 f"R1 A B {tech.M5_RESISTOR} w={w:g} l={l_um:g}\n"
                 ".ends\n")
+
+
+# Octagon: the eight directions, counter-clockwise from east.
+_DIRS8 = ((1, 0), (1, 1), (0, 1), (-1, 1), (-1, 0), (-1, -1), (0, -1), (1, -1))
+
+
+def _cw8(d, steps):
+    """Direction d turned clockwise by steps of 45 degrees."""
+    return _DIRS8[(_DIRS8.index(d) - steps) % 8]
+
+
+class OctagonSpiral(SquareSpiral):
+    """Octagonal met5 spiral: the square spiral's parameters, with 45-degree edges.
+
+    dout is the flat-to-flat outer size (Mohan's convention for the octagon).
+    Every side of the spiral lies on a line: a flat on x = +-r or y = +-r, a
+    diagonal on x +- y = +-c. Side j (0 for the outermost bottom flat, running
+    east; then counter-clockwise, inward) lies at r0 - p floor(j/8) or at
+    c0 - dc floor(j/8), with r0 = (dout - w)/2, p = w + s, c0 = sqrt(2) r0
+    rounded to the grid and dc = sqrt(2) p rounded up to the grid, so that the
+    diagonals keep at least the pitch p. Each vertex is where two consecutive
+    side lines meet: a flat and a diagonal, so every vertex is on the grid
+    whenever r and c are. The octagon is regular to within one grid step.
+    The underpass leaves the inner end outward along the flat direction that is
+    135 degrees clockwise of the last diagonal side (90 degrees after a flat).
+    """
+
+    shape = "octagon"
+    primitive = "spiral_octagon"
+
+    def _grid_nm(self):
+        return round(tech.rules()["grid_um"] * 1000)
+
+    def _line_values_nm(self):
+        g = self._grid_nm()
+        r0 = (_nm(self.dout_um) - _nm(self.w_um)) // 2
+        p = _nm(self.w_um) + _nm(self.s_um)
+        c0 = round(r0 * 2 ** 0.5 / g) * g
+        dc = -(-round(p * 2 ** 0.5 * 1000) // (g * 1000)) * g  # ceil to the grid
+        return r0, p, c0, dc
+
+    def _side(self, j):
+        """(outward normal, value) of side line j: normal . (x, y) = value, in nm."""
+        r0, p, c0, dc = self._line_values_nm()
+        d = _DIRS8[j % 8]
+        normal = (d[1], -d[0])  # outward: clockwise of the running direction
+        k = j // 8 if j >= 0 else 0
+        value = (r0 - p * k) if j % 2 == 0 else (c0 - dc * k)
+        return normal, value
+
+    @staticmethod
+    def _meet(l1, l2):
+        (a1, b1), v1 = l1
+        (a2, b2), v2 = l2
+        det = a1 * b2 - a2 * b1
+        x = (v1 * b2 - v2 * b1) / det
+        y = (a1 * v2 - a2 * v1) / det
+        if x != int(x) or y != int(y):
+            raise ParameterError("an octagon vertex falls off the grid")
+        return int(x), int(y)
+
+    def _turn_points_nm(self):
+        count = round(8 * self.n)
+        return [self._meet(self._side(j - 1), self._side(j)) for j in range(count + 1)]
+
+    def check(self):
+        super().check()  # the rules shared with the square spiral
+        pts = self._turn_points_nm()
+        g = self._grid_nm()
+        for j, (p0, p1) in enumerate(zip(pts, pts[1:])):
+            d = _DIRS8[j % 8]
+            dx, dy = p1[0] - p0[0], p1[1] - p0[1]
+            k = dx * d[0] if d[0] else dy * d[1]
+            if k <= 0 or (dx, dy) != (k * d[0], k * d[1]):
+                raise ParameterError(f"side {j} of the octagon would be {k / 1000:g} um long: "
+                                     f"din = {self.din_um:g} um leaves no room for the turns")
+            for v in p0 + p1:
+                if v % g:
+                    raise ParameterError(f"an octagon vertex is off the {g} nm grid")
+
+    def _turn_lengths_nm(self):
+        # the square's form is not the octagon's; the sides are checked in check()
+        return [1]
+
+    def segments(self):
+        """Centreline segments from port A to port B, current A to B positive."""
+        pts = self._turn_points_nm()
+        turns = [(p0, p1, "met5", "turn") for p0, p1 in zip(pts, pts[1:])]
+        inner = pts[-1]
+        d_last = _DIRS8[(len(turns) - 1) % 8]
+        u = _cw8(d_last, 2 if d_last[0] == 0 or d_last[1] == 0 else 3)
+        via_c, _marker, end = self._lead_stack_nm()
+        if u[0]:
+            q = (u[0] * via_c, inner[1])
+            b_end = (u[0] * end, inner[1])
+        else:
+            q = (inner[0], u[1] * via_c)
+            b_end = (inner[0], u[1] * end)
+        start = pts[0]
+        a_end = (-end, start[1])
+        pieces = [(a_end, start, "met5", "lead")] + turns + [
+            (inner, q, "met4", "underpass"), (q, b_end, "met5", "lead")]
+        um = lambda p_: (p_[0] / 1000.0, p_[1] / 1000.0)
+        return [Segment(um(p0), um(p1), self.w_um, layer, 1, role) for p0, p1, layer, role in pieces]
+
+    def draw(self):
+        raise ParameterError("the octagonal spiral's layout is not drawn yet "
+                             "(pending row chitank:primitive:spiral_octagon)")
+
+    def schematic(self):
+        raise ParameterError("the octagonal spiral's cell is not built yet "
+                             "(pending row chitank:primitive:spiral_octagon)")

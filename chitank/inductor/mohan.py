@@ -6,8 +6,10 @@ Inductances*, IEEE JSSC, October 1999 (that paper is not on this machine; the
 coefficients below are the ones that issue 3 of this project quotes from it).
 The thesis *High-Q Integrated Inductors on Trenched Silicon Islands*, Table
 2-1, reprints the square set; its text prints the second exponent as 0.417
-where the paper's value is 0.147 (tests/test_mohan.py compares the two, from
-the thesis's own text copied out by scripts/extract_thesis_table21.py).
+where the quoted value is 0.147. tests/test_mohan_coefficients.py holds these
+constants equal to tests/fixtures/mohan_coefficients.csv, which
+scripts/extract_mohan_coefficients.py copies out of both texts, and records
+that one difference.
 """
 from chitank.inductor import ModelError
 

@@ -111,3 +111,29 @@ def rules(tech_path=None):
 
 def grid_um():
     return rules()["grid_um"]
+
+
+def gds_layers(tech_path=None):
+    """GDS (layer, datatype) of met4, via4, met5 and the met5 resistor marker, read
+    from the kit's Magic technology file, section cifoutput, style gdsii: each
+    "layer NAME types" line, its operators, then its "calma LAYER DATATYPE" line."""
+    path = Path(tech_path) if tech_path else magic_tech_path()
+    text = path.read_text(errors="replace")
+    gds = _section(_section(text, r"^cifoutput\s*$"), r"^style gdsii\s*$", r"^style\s")
+    calma = {}
+    name = None
+    for line in gds.splitlines():
+        m = re.match(r"^\s*(?:layer|templayer)\s+(\S+)", line)
+        if m:
+            name = m.group(1)
+            continue
+        m = re.match(r"^\s*calma\s+(\d+)\s+(\d+)\s*(?:#.*)?$", line)
+        if m and name is not None and name not in calma:
+            calma[name] = (int(m.group(1)), int(m.group(2)))
+    out = {}
+    for key, layer in (("met4", "MET4"), ("via4", "VIA4"), ("met5", "MET5"), ("met5_marker", "MET5RES")):
+        if layer not in calma:
+            raise KitError(f"no layer {layer} with a calma line in the gdsii output style "
+                           f"of the Magic technology file {path}")
+        out[key] = calma[layer]
+    return out

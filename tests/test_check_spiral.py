@@ -298,10 +298,10 @@ def test_one_turn_narrower(built, tmp_path):
 
 
 def test_end_point_tolerance(built):
-    # segment end points agree within 5 nm: one grid step passes, two are reported
+    # segment end points are compared on the grid: equal passes, one grid step is reported
     sp = SquareSpiral(*SQUARES[3])
     rb = read_back(built[3])
-    for step_um, reported in ((0.005, False), (0.010, True)):
+    for step_um, reported in ((0.0, False), (0.005, True), (-0.005, True)):
         segs = list(rb.segments)
         s = segs[6]
         segs[6] = dataclasses.replace(s, end=(s.end[0] + step_um, s.end[1]))

@@ -479,8 +479,9 @@ def compare(readback, spiral):
     """Every difference between a read-back and a generator object, one line
     each; empty when the layout equals the generator's declared parameters.
 
-    The figures w, s and dout are compared on the kit's grid (a one-step
-    difference is reported); segment end points and widths within TOL_NM.
+    The figures w, s, dout and every segment end point are compared on the
+    kit's grid (a one-step difference is reported); widths within TOL_NM,
+    since a 45-degree side can't be exactly w wide on the grid.
     s is not compared when the layout has no two neighbouring rounds to read
     it from (readback.s_um is None): the B lead's end points carry it."""
     g_nm = round(tech.grid_um() * 1000)
@@ -515,7 +516,7 @@ def compare(readback, spiral):
             out.append(f"{where}: width {a.width_um:g} um in the layout, declared {b.width_um:g}")
         for end in ("start", "end"):
             p, q = getattr(a, end), getattr(b, end)
-            if math.hypot(p[0] - q[0], p[1] - q[1]) > tol_um:
+            if (on_grid(p[0]), on_grid(p[1])) != (on_grid(q[0]), on_grid(q[1])):
                 out.append(f"{where}: {end} ({p[0]:g}, {p[1]:g}) um in the layout, "
                            f"declared ({q[0]:g}, {q[1]:g}) um")
     return out

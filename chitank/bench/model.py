@@ -1,0 +1,153 @@
+"""The model bench of signoff/primitives.toml (a command bench; signoff runs it
+once for each corner).
+
+For every spiral cell of the library it reads the built GDS back with the
+spiral layout check, refuses a read-back that differs from the cell's declared
+parameters (design review R3), builds the pi model at the run's resistor and
+capacitance corner and temperature from the segments as drawn, and prints the
+cell's L, Mohan's L, Q at 2.44 GHz, SRF, Cox and DC Rs, and l_disagree_pct, the
+largest |Mohan - Greenhouse| / Greenhouse over all cells (the locked row
+inductance_agreement). For the bench's own cell (the one whose extraction
+signoff gives in SIGNOFF_NETLIST) it puts the series branch in place of the
+marker (chitank.bench.substitute) and runs an ngspice ac deck at 2.44 GHz on
+the extraction: ext_l_nh, ext_q and ext_c_ff (Magic's capacitance of the
+spiral's net). It writes each cell's pi subckt, L/Q table and .s2p into
+SIGNOFF_DIR, and exits non-zero when a cell can't be read or a run fails.
+
+    python3 -m chitank.bench.model CELLS_TOML GDS_DIR CELL
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from chitank import cells as cells_mod
+from chitank.bench import BenchError, corner_of_env, env
+from chitank.bench.substitute import substitute
+from chitank.check import spiral as spiral_check
+from chitank.inductor import ModelError, pi, writers
+
+F_HZ = pi.F_DESIGN_HZ
+SECTIONS = 4
+NGSPICE_TIMEOUT_S = 600
+
+
+def tag(name):
+    return name[len("spiral_"):] if name.startswith("spiral_") else name
+
+
+def model_of_cell(spiral, gds_dir, res, cap, temp_c):
+    gds = Path(gds_dir) / f"{spiral.name}.gds"
+    rb = spiral_check.read_back(gds)
+    diffs = spiral_check.compare(rb, spiral)
+    if diffs:
+        raise BenchError(f"{spiral.name}: the layout read back differs from the cell's parameters: "
+                         + "; ".join(diffs))
+    return pi.of_spiral(spiral, res, cap, temp_c, segments=rb.segments)
+
+
+def run_ngspice(deck_path, log_path):
+    try:
+        r = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
+                           timeout=NGSPICE_TIMEOUT_S, cwd=deck_path.parent)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s on {deck_path}") from None
+    Path(log_path).write_text(r.stdout + r.stderr)
+    if r.returncode != 0 or re.search(r"^\s*Error\b|\berror:", r.stdout + r.stderr, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path} (exit {r.returncode}); see {log_path}")
+    vals = {}
+    for key in ("ext_zr", "ext_zi"):
+        m = re.search(r"^\s*" + key + r"\s*=\s*([-+\d.eE]+)", r.stdout, re.M)
+        if not m:
+            raise BenchError(f"ngspice printed no {key}; see {log_path}")
+        vals[key] = float(m.group(1))
+    return vals
+
+
+def extracted_run(model, cell, netlist_path, header_path, out_dir):
+    text = Path(netlist_path).read_text()
+    branch_name = f"{cell}_series"
+    branch = writers.subckt_series(model, F_HZ, SECTIONS, name=branch_name)
+    new, spiral_net, other_net, c_spiral = substitute(text, cell, branch, branch_name, SECTIONS)
+    net_path = (out_dir / "cells_with_branch.spice").resolve()
+    header_path = Path(header_path).resolve()
+    net_path.write_text(new)
+    ports = _ports(new, cell)
+    if sorted(ports) != ["A", "B"]:
+        raise BenchError(f"{cell} has ports {ports}, not A and B")
+    deck = out_dir / "ext_ac.sp"
+    drive = " ".join("a" if p == "A" else "0" for p in ports)
+    deck.write_text(
+        f"* model bench: {cell} as extracted, series branch in {SECTIONS} sections\n"
+        f".include {header_path}\n.include {net_path}\n"
+        f"X1 {drive} {cell}\nI1 0 a dc 0 ac 1\n"
+        ".control\nset num_threads=1\n"
+        f"ac lin 1 {F_HZ:g} {F_HZ:g}\n"
+        "let ext_zr = real(v(a))\nlet ext_zi = imag(v(a))\nprint ext_zr ext_zi\n.endc\n.end\n")
+    v = run_ngspice(deck, out_dir / "ext_ac.log")
+    z = complex(v["ext_zr"], v["ext_zi"])
+    if z.real <= 0:
+        raise BenchError(f"{cell}: Re(Z) = {z.real:g} ohm from the extracted run: not a lossy inductor")
+    return z.imag / (2 * math.pi * F_HZ) * 1e9, z.imag / z.real, c_spiral
+
+
+def _ports(text, cell):
+    for line in text.replace("\n+", " ").splitlines():
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    raise BenchError(f"no .subckt {cell}")
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    cells_toml, gds_dir, bench_cell = argv
+    try:
+        res, cap, temp_c = corner_of_env()
+        out_dir = Path(env("SIGNOFF_DIR"))
+        out_dir.mkdir(parents=True, exist_ok=True)
+        spirals = [c for c in cells_mod.load(cells_toml) if getattr(c, "primitive", "").startswith("spiral_")]
+        if not spirals:
+            raise BenchError(f"no spiral cell in {cells_toml}")
+        if bench_cell not in [s.name for s in spirals]:
+            raise BenchError(f"the bench's cell {bench_cell} is not a spiral of {cells_toml}")
+        worst = None
+        for sp in spirals:
+            m = model_of_cell(sp, gds_dir, res, cap, temp_c)
+            t = tag(sp.name)
+            print(f"{t}_l_nh = {m.ls_nh:.5g}")
+            print(f"{t}_l_mohan_nh = {m.l_mohan_nh:.5g}")
+            print(f"{t}_l_disagree_pct = {m.l_disagree_pct:.4g}")
+            print(f"{t}_q = {m.q(F_HZ):.4g}")
+            print(f"{t}_srf_ghz = {m.srf_hz() / 1e9:.4g}")
+            print(f"{t}_cox_ff = {m.cox_f * 1e15:.5g}")
+            print(f"{t}_rdc_ohm = {m.rdc_ohm:.5g}")
+            (out_dir / f"{sp.name}_pi.spice").write_text(writers.subckt_pi(m, F_HZ))
+            freqs = writers.log_freqs_hz(1e8, 2e10)
+            (out_dir / f"{sp.name}.txt").write_text(writers.table(m, freqs))
+            (out_dir / f"{sp.name}.s2p").write_text(writers.touchstone(m, freqs))
+            if worst is None or m.l_disagree_pct > worst[0]:
+                worst = (m.l_disagree_pct, sp.name)
+            if sp.name == bench_cell:
+                bench_model = m
+        print(f"l_disagree_pct = {worst[0]:.4g}")
+        l_ext, q_ext, c_ext = extracted_run(bench_model, bench_cell, env("SIGNOFF_NETLIST"),
+                                            env("SIGNOFF_HEADER"), out_dir)
+        print(f"ext_l_nh = {l_ext:.5g}")
+        print(f"ext_q = {q_ext:.4g}")
+        print(f"ext_c_ff = {c_ext * 1e15:.5g}")
+        print(f"ext_cox_ff = {bench_model.cox_f * 1e15:.5g}")
+    except (BenchError, ModelError, spiral_check.SpiralCheckError, cells_mod.CellsError, OSError) as e:
+        print(f"model bench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -95,6 +95,17 @@ def extracted_run(model, cell, netlist_path, header_path, out_dir):
     return z.imag / (2 * math.pi * F_HZ) * 1e9, z.imag / z.real, c_spiral
 
 
+def worst_disagreement(models):
+    """(l_disagree_pct, name) of the model whose Mohan and Greenhouse disagree most."""
+    worst = None
+    for m in models:
+        if worst is None or m.l_disagree_pct > worst[0]:
+            worst = (m.l_disagree_pct, m.name)
+    if worst is None:
+        raise BenchError("no model to compare")
+    return worst
+
+
 def _ports(text, cell):
     for line in text.replace("\n+", " ").splitlines():
         t = line.split()
@@ -117,7 +128,7 @@ def main(argv):
             raise BenchError(f"no spiral cell in {cells_toml}")
         if bench_cell not in [s.name for s in spirals]:
             raise BenchError(f"the bench's cell {bench_cell} is not a spiral of {cells_toml}")
-        worst = None
+        models = []
         for sp in spirals:
             m = model_of_cell(sp, gds_dir, res, cap, temp_c)
             t = tag(sp.name)
@@ -132,11 +143,10 @@ def main(argv):
             freqs = writers.log_freqs_hz(1e8, 2e10)
             (out_dir / f"{sp.name}.txt").write_text(writers.table(m, freqs))
             (out_dir / f"{sp.name}.s2p").write_text(writers.touchstone(m, freqs))
-            if worst is None or m.l_disagree_pct > worst[0]:
-                worst = (m.l_disagree_pct, sp.name)
+            models.append(m)
             if sp.name == bench_cell:
                 bench_model = m
-        print(f"l_disagree_pct = {worst[0]:.4g}")
+        print(f"l_disagree_pct = {worst_disagreement(models)[0]:.4g}")
         l_ext, q_ext, c_ext = extracted_run(bench_model, bench_cell, env("SIGNOFF_NETLIST"),
                                             env("SIGNOFF_HEADER"), out_dir)
         print(f"ext_l_nh = {l_ext:.5g}")

@@ -58,6 +58,14 @@ def heights_um(tech_path=None):
     return out
 
 
+def layer_height_um(layer):
+    """(bottom_um, thickness_um) of met4, via4 or met5; any other layer is refused."""
+    h = heights_um()
+    if layer not in h:
+        raise StackError(f"layer {layer!r}: the stack describes {', '.join(sorted(h))} only")
+    return h[layer]
+
+
 def _cap_block(sec, corner):
     """The block of the extract section that holds the corner's capacitances:
     the one under the corner's variants line that holds defaultareacap lines."""

@@ -160,3 +160,9 @@ def test_cox_refuses_other_layers_and_cs_needs_an_underpass():
     mixed = _segs() + [Segment((0.0, 0.0), (10.0, 0.0), 10.0, "met3")]
     with pytest.raises(ModelError):
         capacitance.cox_f(mixed)
+
+
+def test_cox_of_a_loop_with_no_underpass():
+    loop = [Segment((0.0, 0.0), (100.0, 0.0), 10.0, "met5"), Segment((100.0, 0.0), (100.0, 100.0), 10.0, "met5")]
+    k = stack.caps("nom")
+    assert capacitance.cox_f(loop, fringe=False) == pytest.approx(2000.0 * k["met5_area"] * 1e-18, rel=1e-12, abs=0)

@@ -212,11 +212,8 @@ def test_self_refusals():
         greenhouse.l_greenhouse_nh([])
 
 
-@pytest.mark.xfail(reason="a segment on a layer the stack does not describe raises KeyError "
-                          "from stack.heights_um()[layer], not a refusal (ModelError or StackError)",
-                   strict=True)
 def test_unknown_layer_refused():
-    with pytest.raises((ModelError, stack.StackError)):
+    with pytest.raises(ModelError, match="met3"):
         greenhouse.l_greenhouse_nh([Segment((0.0, 0.0), (100.0, 0.0), 10.0, "met3")])
 
 

@@ -121,16 +121,13 @@ def test_res_corners_and_temperature(f_hz):
 
 
 def test_unknown_corner_refused():
-    with pytest.raises(stack.StackError):
+    with pytest.raises(ModelError, match="resistor corner"):
         resistance.rs_ohm(_segs(), 2.44e9, "typ")
 
 
-@pytest.mark.xfail(reason="a segment on a layer the stack does not describe raises KeyError "
-                          "from stack.heights_um()[layer], not a refusal (ModelError or StackError)",
-                   strict=True)
 def test_unknown_layer_refused():
     from chitank.geometry import Segment
-    with pytest.raises((ModelError, stack.StackError)):
+    with pytest.raises(ModelError, match="met3"):
         resistance.rs_ohm([Segment((0.0, 0.0), (100.0, 0.0), 10.0, "met3")], 2.44e9)
 
 

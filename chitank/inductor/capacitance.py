@@ -38,11 +38,10 @@ def _cross(seg_a, seg_b):
 
 
 def underpass_crossings(segments):
-    """[(met5 segment, underpass segment, overlap area um2)] for each crossing."""
+    """[(met5 segment, underpass segment, overlap area um2)] for each crossing;
+    empty when there is no met4 underpass."""
     unders = [s for s in segments if s.layer == "met4"]
     tops = [s for s in segments if s.layer == "met5"]
-    if not unders:
-        raise ModelError("no met4 underpass among the segments")
     out = []
     for u in unders:
         for t in tops:
@@ -54,6 +53,8 @@ def underpass_crossings(segments):
 
 def cs_f(segments, cap_corner="nom"):
     """Eq. 2-6: the overlap capacitance of the underpass and the turns it crosses."""
+    if not any(s.layer == "met4" for s in segments):
+        raise ModelError("no met4 underpass among the segments: Cs is the underpass's overlap")
     c = stack.caps(cap_corner)["met5_met4_overlap"]
     return sum(area for _t, _u, area in underpass_crossings(segments)) * c * AF
 

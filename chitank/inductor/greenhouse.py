@@ -31,14 +31,21 @@ _GL_X, _GL_W = np.polynomial.legendre.leggauss(12)
 _GRADE_LEVELS = 12  # geometric mesh: pieces of 1/2, 1/4, ... of each half at both ends
 
 
+def _height(layer):
+    try:
+        return stack.layer_height_um(layer)
+    except stack.StackError as e:
+        raise ModelError(str(e)) from None
+
+
 def thickness_um(layer):
     """Metal thickness of a layer from the kit's stack."""
-    return stack.heights_um()[layer][1]
+    return _height(layer)[1]
 
 
 def z_centre_um(layer):
     """Height of a layer's mid-plane from the kit's stack."""
-    bottom, t = stack.heights_um()[layer]
+    bottom, t = _height(layer)
     return bottom + t / 2.0
 
 

@@ -50,17 +50,19 @@ def strip_r_ohm(l_um, w_um, t_um, rho_ohm_m, f_hz, k=K_CORRECTION):
 
 def resistivity_ohm_m(layer, res_corner, temp_c):
     """Sheet resistance at the corner and temperature times the layer's thickness."""
-    rsh = stack.sheet_at_ohm_sq(layer, res_corner, temp_c)
-    return rsh * stack.heights_um()[layer][1] * 1e-6
+    try:
+        rsh = stack.sheet_at_ohm_sq(layer, res_corner, temp_c)
+        return rsh * stack.layer_height_um(layer)[1] * 1e-6
+    except stack.StackError as e:
+        raise ModelError(str(e)) from None
 
 
 def rs_ohm(segments, f_hz, res_corner="nom", temp_c=27.0):
     """Series resistance (ohm) of a chain of segments at f_hz."""
     total = 0.0
     for seg in segments:
-        t_um = stack.heights_um()[seg.layer][1]
-        total += strip_r_ohm(seg.length_um, seg.width_um, t_um,
-                             resistivity_ohm_m(seg.layer, res_corner, temp_c), f_hz)
+        rho = resistivity_ohm_m(seg.layer, res_corner, temp_c)
+        total += strip_r_ohm(seg.length_um, seg.width_um, stack.layer_height_um(seg.layer)[1], rho, f_hz)
     return total
 
 

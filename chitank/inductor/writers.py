@@ -13,7 +13,7 @@ MIN_SECTIONS = 4
 
 
 def _fmt(x):
-    return f"{x:.6g}"
+    return f"{x:.12g}"
 
 
 def _header(model, what, f_hz):

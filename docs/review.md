@@ -25,6 +25,7 @@ All on the session's machine (8 cores), 2026-12-25, at commit a0be338 unless sta
 | X6 | scratch copy of a0be338 with one `[[cell]]` added to the primitives config (`name = "spiral_square_n3_w10_s2_d250"`, `parasitics = "rc"`), `make primitives`, `signoff extract signoff/primitives.toml spiral_square_n3_w10_s2_d250`; nothing of it committed | 09:54 | FAIL: the resistance extraction failed, `magic exited with -11` |
 | X6b | as X6 on a scratch copy of fb52601, for spiral_square_n3_w10_s2_d250 and spiral_square_n3_w12_s2_d300; then Magic alone (`magic -dnull -noconsole` with the kit's magicrc) on X6's flat GDS with signoff's script, one step at a time | 09:49 to 09:52 | both cells FAIL as X6; Magic alone passes `extract all` and ends on signal 11 in `extresist all`, with or without `extresist simplify on` or a tolerance of 1 |
 | A4 | arithmetic, written out in the rows of case 4 | - | - |
+| M1 | `make primitives`, then `signoff run signoff/primitives.toml` with the model bench, at commit 0106f52's tree (figures in *chitank: inductor model datasheet*, section 2) | 10:22 | SIGNOFF PASS primitives; spec row inductance_agreement met, 6.003% at every corner |
 
 The D decks are review study decks with ideal elements (D6: the extracted netlist of S1
 with the kit's tt models), not signed-off blocks; none runs at a process corner.
@@ -34,8 +35,8 @@ with the kit's tt models), not signed-off blocks; none runs at a process corner.
 | # | finding, in short | test or run that shows it handled | result | state |
 |---|---|---|---|---|
 | R1 | With an NMOS tail the outputs hang a VSG,p below VDD, so the varactors' bias follows VDD and pushing equals Kvco; a push bench at the VTUNE ends alone reads it low. | push bench figure `push.pushing_mhz_per_v` at every corner, worst of 5 VTUNE points, VTUNE held to ground; a test in which VTUNE written as {vdd} fails the push bench's own check | - | not built yet (vco:spec:pushing on the pending list) |
-| R2 | Greenhouse's sum over parallel segment pairs alone reads an octagon about a third below Mohan, so the locked 20% agreement row could never pass. | unit test: octagon n 3, w 10, s 2, dout 250 um, Mohan and Greenhouse within 20%; Greenhouse of a closed square loop against Grover's closed form | - | not built yet (chitank:model:inductor) |
-| R3 | The "one turn removed" fault, set in the schematic, never reached the layout, so it could fail nothing. | fault run one_turn_removed (spec:band_low fails); a test in which a layout whose read-back differs from the schematic fails the spiral check | - | not built yet (chitank:fault:one_turn_removed, chitank:check:spiral) |
+| R2 | Greenhouse's sum over parallel segment pairs alone reads an octagon about a third below Mohan, so the locked 20% agreement row could never pass. | tests/test_greenhouse.py: `test_octagon_mohan_and_greenhouse_within_20_percent` (octagon n 3, w 10, s 2, dout 250 um, from the geometry function), `test_octagon_parallel_pairs_alone_read_low` (the parallel-pairs-only sum of the same octagon at least 10% below the full sum), the closed square loop against Grover's closed form, and the inclined filaments against Grover's form for filaments meeting at a point; run M1 (model bench) on the five square test cells | `make test` on 2026-12-25: all pass; octagon: Mohan 3.567 nH, Greenhouse 3.368 nH of the turns, 5.9% apart; parallel pairs alone give 2.572 nH, 28% below Mohan (one-off computation with the test's own sum, 2026-12-25); M1: l_disagree_pct = 6.003% (at most 20), every corner | met for the square cells (M1) and the octagon's geometry function (test); the octagonal cells come with issue 4 |
+| R3 | The "one turn removed" fault, set in the schematic, never reached the layout, so it could fail nothing. | read-back part: tests/test_check_spiral.py (each Magic-built square cell and two KLayout-drawn octagons read back equal to the generator; s one grid step off, a segment end one grid step off, a missing or second marker, a met5 bridge between two turns, an extra island each reported or refused); tests/test_bench_model.py `test_layout_differing_from_its_cell_fails`; run M1 reads every cell back before modelling it. Fault part: fault run one_turn_removed (spec:band_low fails) | `make test` on 2026-12-25: all pass; M1: all five cells read back equal to their parameters | read-back met (tests, M1); the fault waits for the VCO (chitank:fault:one_turn_removed) |
 | R4 | The swing cross-check used the peak amplitude, (4/pi) Itail Rp, for a peak-to-peak figure: off by 2. | swing cross-check test at a current-limited point against (8/pi) Itail Rp | - | not built yet (tune bench; vco:spec:swing) |
 | R5 | With the NMOS pair's ring deleted, a check that only proves the rings it finds closed still passes. | guard-ring fault run (rings derived from the devices in the GDS); test cases: one ring missing, one open by one contact pitch, all present | - | not built yet (chitank:check:guard_ring, chitank:fault:guard_ring_deleted) |
 | R6 | A code that rings down after a hard kick passes the band rows; failing the run on no oscillation turns the tail fault into a crash; no bench showed the bias leaving zero current. | test cases: tail current 0; loop gain 0.9 after a hard kick; the reference with its start-up path cut (powerup_vpp fails) | - | not built yet (vco:spec:powerup_swing; issue 6 case 3 adds a slow-ramp bias bench) |

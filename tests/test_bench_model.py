@@ -124,16 +124,3 @@ def test_cell_not_in_library_fails(built, signoff_env, capsys):
     signoff_env.setenv("SIGNOFF_NETLIST", str(netlist))
     assert bench.main([str(cells), str(out / "gds"), "spiral_square_nokit"]) == 1
     assert "not a spiral of" in capsys.readouterr().err
-
-
-def test_extracted_only(built, signoff_env, capsys):
-    out, cells, netlist = built
-    signoff_env.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert bench.main([str(cells), str(out / "gds"), CELL.name, "--extracted-only"]) == 0
-    names = re.findall(r"^(\w+) = ", capsys.readouterr().out, re.M)
-    assert sorted(names) == ["ext_c_ff", "ext_cox_ff", "ext_l_nh", "ext_q"]
-
-
-def test_unknown_option_refused(built, signoff_env):
-    out, cells, _netlist = built
-    assert bench.main([str(cells), str(out / "gds"), CELL.name, "--nokit"]) == 2

@@ -14,10 +14,7 @@ the extraction: ext_l_nh, ext_q and ext_c_ff (Magic's capacitance of the
 spiral's net). It writes each cell's pi subckt, L/Q table and .s2p into
 SIGNOFF_DIR, and exits non-zero when a cell can't be read or a run fails.
 
-With --extracted-only it reads back and models the bench's cell alone and
-prints only the extracted run's figures (the benches ext_* of the other cells).
-
-    python3 -m chitank.bench.model CELLS_TOML GDS_DIR CELL [--extracted-only]
+    python3 -m chitank.bench.model CELLS_TOML GDS_DIR CELL
 """
 import math
 import os
@@ -118,11 +115,10 @@ def _ports(text, cell):
 
 
 def main(argv):
-    only_ext = argv[3:] == ["--extracted-only"]
-    if len(argv) != 3 and not (len(argv) == 4 and only_ext):
+    if len(argv) != 3:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
-    cells_toml, gds_dir, bench_cell = argv[:3]
+    cells_toml, gds_dir, bench_cell = argv
     try:
         res, cap, temp_c = corner_of_env()
         out_dir = Path(env("SIGNOFF_DIR"))
@@ -134,12 +130,7 @@ def main(argv):
             raise BenchError(f"the bench's cell {bench_cell} is not a spiral of {cells_toml}")
         models = []
         for sp in spirals:
-            if only_ext and sp.name != bench_cell:
-                continue
             m = model_of_cell(sp, gds_dir, res, cap, temp_c)
-            if only_ext:
-                bench_model = m
-                continue
             t = tag(sp.name)
             print(f"{t}_l_nh = {m.ls_nh:.5g}")
             print(f"{t}_l_mohan_nh = {m.l_mohan_nh:.5g}")
@@ -155,8 +146,7 @@ def main(argv):
             models.append(m)
             if sp.name == bench_cell:
                 bench_model = m
-        if not only_ext:
-            print(f"l_disagree_pct = {worst_disagreement(models)[0]:.4g}")
+        print(f"l_disagree_pct = {worst_disagreement(models)[0]:.4g}")
         l_ext, q_ext, c_ext = extracted_run(bench_model, bench_cell, env("SIGNOFF_NETLIST"),
                                             env("SIGNOFF_HEADER"), out_dir)
         print(f"ext_l_nh = {l_ext:.5g}")

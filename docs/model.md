@@ -39,7 +39,7 @@ w = 10 um), and the substrate's eddy currents.
 
 ## 2. The test cells
 
-Run M1: `signoff run signoff/primitives.toml` on 2026-12-25 at commit 67661aa (the model
+Run M1: `signoff run signoff/primitives.toml` on 2026-12-25 at commit a5c0d5e (the model
 bench is a command bench, so it ran once per corner: tt 27 C, ss 100 C with res and cap
 high, ff -40 C with res and cap low). The table is as `python3
 scripts/model_figures_table.py build/signoff/primitives/spec/model` printed it from
@@ -108,7 +108,7 @@ spiral_square_n2_w15_s2_d150; DC Rs 7.31 ohm against 7.38 ohm of squares (-1.0%)
 Copied out of the thesis's Sections 2.5 and 4.3 to 4.8 by
 `scripts/extract_thesis_inductors.py` into `tests/fixtures/thesis_inductors.csv`; the
 table is as `build/venv/bin/python scripts/thesis_inductors_table.py
-tests/fixtures/thesis_inductors.csv` printed it at commit 67661aa. A shape the text leaves
+tests/fixtures/thesis_inductors.csv` printed it at commit a5c0d5e. A shape the text leaves
 unstated is drawn square. Greenhouse's L is of the turns alone, with met5's thickness
 (the thesis's metal is thicker). Cases off by more than 20% are listed misses in
 tests/test_thesis_inductors.py (xfail, strict), not deleted.

@@ -25,7 +25,7 @@ All on the session's machine (8 cores), 2026-12-25, at commit a0be338 unless sta
 | X6 | scratch copy of a0be338 with one `[[cell]]` added to the primitives config (`name = "spiral_square_n3_w10_s2_d250"`, `parasitics = "rc"`), `make primitives`, `signoff extract signoff/primitives.toml spiral_square_n3_w10_s2_d250`; nothing of it committed | 09:54 | FAIL: the resistance extraction failed, `magic exited with -11` |
 | X6b | as X6 on a scratch copy of fb52601, for spiral_square_n3_w10_s2_d250 and spiral_square_n3_w12_s2_d300; then Magic alone (`magic -dnull -noconsole` with the kit's magicrc) on X6's flat GDS with signoff's script, one step at a time | 09:49 to 09:52 | both cells FAIL as X6; Magic alone passes `extract all` and ends on signal 11 in `extresist all`, with or without `extresist simplify on` or a tolerance of 1 |
 | A4 | arithmetic, written out in the rows of case 4 | - | - |
-| M1 | `make primitives`, then `signoff run signoff/primitives.toml` with the model bench, at commit 0106f52's tree (figures in *chitank: inductor model datasheet*, section 2) | 10:22 | SIGNOFF PASS primitives; spec row inductance_agreement met, 6.003% at every corner |
+| M1 | `make primitives`, then `signoff run signoff/primitives.toml` with the model bench, at commit a5c0d5e (figures in *chitank: inductor model datasheet*, section 2) | 10:25 | SIGNOFF PASS primitives; spec row inductance_agreement met, 6.003% at every corner |
 
 The D decks are review study decks with ideal elements (D6: the extracted netlist of S1
 with the kit's tt models), not signed-off blocks; none runs at a process corner.

@@ -24,6 +24,22 @@ signoff/primitives.toml cut to the one cell spiral_square_n3_w12_s2_d300,
 2026-12-25, on 2 cores (`taskset -c 0,1`), three runs: 4.84, 4.23 and 4.59 s
 wall (drc, lvs, pex, lock and spec together).
 
+### After issue 3 (the inductor model, the read-back and the model bench)
+
+Run: `bash .ci/run` on a fresh clone of commit 8c3161b, empty HOME, 2026-12-25,
+held to 2 cores with `taskset -c 0,1`; exit 0, CI PASS. Step times as `.ci/run`
+printed them.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 11 | s |
+| test | `make test`: 282 passed, 3 xfailed (Magic builds and extractions of a few cells in temporary folders, ngspice runs) | 8 | s |
+| build-primitives | `make primitives`: 5 square spiral cells | 2 | s |
+| build-vco | `make vco`: not drawn yet | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex, lock, and spec with the model bench at 3 corners (read-back and model of 5 cells, one extracted ngspice run each corner) | 7 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | s |
+| total | | 28 | s |
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -33,9 +49,9 @@ keep the plan's estimate and say so.
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
 | build and tests | - | 4 min | 13 s (install, test, builds) | measured, this page |
-| primitives sign-off (<= 12 cells) | 5 cells now | 5 min | 5 s for 5 cells; about 4.5 s for one | measured, this page; the model bench is not built yet |
+| primitives sign-off (<= 12 cells) | 5 cells now | 5 min | 7 s for 5 cells with the model bench (issue 3); about 4.5 s for one cell before it | measured, this page |
 | vco DRC, LVS, pex | - | 3 min | - | not built yet |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
 | faults with rebuilds | 6 + 3 | 5 min | - | not built yet |
-| total | | about 37 min of the 60 | 18 s | |
+| total | | about 37 min of the 60 | 28 s (after issue 3) | |

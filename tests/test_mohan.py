@@ -1,4 +1,4 @@
-"""chitank.inductor.mohan: the monomial expression written out by hand.
+"""chitank.inductor.mohan: the monomial expression written out term by term in the test.
 
 The coefficients are the square and octagonal sets of the data-fitted monomial
 of S. S. Mohan et al., *Simple Accurate Expressions for Planar Spiral

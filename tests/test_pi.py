@@ -3,32 +3,19 @@ on Trenched Silicon Islands*, checked by an ngspice ac run of the subckt that
 writers.subckt_pi writes, and its SRF against a hand value."""
 import dataclasses
 import math
-import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from chitank.inductor import ModelError, pi, writers
+from spicerun import run_ngspice
 from chitank.primitives.spiral import SquareSpiral
 
 F_HZ = 2.44e9
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
-def run_ngspice(deck_path):
-    """ngspice -b on one thread; the text it printed. A missing ngspice fails."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH: the check cannot run")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run([exe, "-b", deck_path.name], cwd=deck_path.parent, env=env,
-                         capture_output=True, text=True, timeout=120)
-    out = run.stdout + run.stderr
-    assert run.returncode == 0, out
-    assert not re.search(r"^\s*error", out, re.M | re.I), out
-    return out
 
 
 def value_of(out, name):

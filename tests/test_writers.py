@@ -1,31 +1,17 @@
 """chitank.inductor.writers: the series subckt read back (its text and an
 ngspice operating point), and the Touchstone file read back into Zin."""
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from chitank.inductor import ModelError, pi, writers
+from spicerun import run_ngspice
 from chitank.primitives.spiral import SquareSpiral
 
 F_HZ = 2.44e9
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
-def run_ngspice(deck_path):
-    """ngspice -b on one thread; the text it printed. A missing ngspice fails."""
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH: the check cannot run")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run([exe, "-b", deck_path.name], cwd=deck_path.parent, env=env,
-                         capture_output=True, text=True, timeout=120)
-    out = run.stdout + run.stderr
-    assert run.returncode == 0, out
-    assert not re.search(r"^\s*error", out, re.M | re.I), out
-    return out
 
 
 @pytest.fixture(scope="module")

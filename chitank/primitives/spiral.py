@@ -98,9 +98,14 @@ class SquareSpiral:
             nx, ny = x + d[0] * length, y + d[1] * length
             turns.append(((x, y), (nx, ny), "met5", "turn"))
             x, y = nx, ny
-        inner = (x, y)
         d_last = _DIRS[(len(turns) - 1) % 4]
         u = clockwise(d_last)  # outward: the spiral turns counter-clockwise inward
+        return self._with_leads(turns, u)
+
+    def _with_leads(self, turns, u):
+        """The A lead, the turns, the underpass from the inner end outward along
+        the axis direction u to the outer via, and the B lead, as Segments."""
+        inner = turns[-1][1]
         via_c, _marker, end = self._lead_stack_nm()
         # outer via on the outward line through the inner end
         if u[0]:
@@ -110,8 +115,7 @@ class SquareSpiral:
             q = (inner[0], u[1] * via_c)
             b_end = (inner[0], u[1] * end)
         start = turns[0][0]
-        d0 = _DIRS[0]
-        a_end = (start[0] - d0[0] * (end - a // 2), start[1])
+        a_end = (-end, start[1])  # the A lead runs west along the first turn's line
         pieces = [(a_end, start, "met5", "lead")] + turns + [
             (inner, q, "met4", "underpass"), (q, b_end, "met5", "lead")]
         um = lambda p_: (p_[0] / 1000.0, p_[1] / 1000.0)
@@ -260,22 +264,9 @@ class OctagonSpiral(SquareSpiral):
         """Centreline segments from port A to port B, current A to B positive."""
         pts = self._turn_points_nm()
         turns = [(p0, p1, "met5", "turn") for p0, p1 in zip(pts, pts[1:])]
-        inner = pts[-1]
         d_last = _DIRS8[(len(turns) - 1) % 8]
         u = _cw8(d_last, 2 if d_last[0] == 0 or d_last[1] == 0 else 3)
-        via_c, _marker, end = self._lead_stack_nm()
-        if u[0]:
-            q = (u[0] * via_c, inner[1])
-            b_end = (u[0] * end, inner[1])
-        else:
-            q = (inner[0], u[1] * via_c)
-            b_end = (inner[0], u[1] * end)
-        start = pts[0]
-        a_end = (-end, start[1])
-        pieces = [(a_end, start, "met5", "lead")] + turns + [
-            (inner, q, "met4", "underpass"), (q, b_end, "met5", "lead")]
-        um = lambda p_: (p_[0] / 1000.0, p_[1] / 1000.0)
-        return [Segment(um(p0), um(p1), self.w_um, layer, 1, role) for p0, p1, layer, role in pieces]
+        return self._with_leads(turns, u)
 
     def draw(self):
         raise ParameterError("the octagonal spiral's layout is not drawn yet "

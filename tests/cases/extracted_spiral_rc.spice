@@ -1,4 +1,4 @@
-* extracted spiral written by hand in Magic's format, with parasitics "rc": net A in three pieces joined by wire resistors
+* extracted spiral netlist in Magic's format, written for this test (Magic did not make it), with parasitics "rc": net A in three pieces joined by wire resistors
 .subckt spiral_case A B
 R0 B A__2 sky130_fd_pr__res_generic_m5 w=10 l=2
 R1 A A__1 0.8

@@ -43,8 +43,10 @@ def build_cell(cell, out_dir):
     for d in (tcl_dir, mag_dir, gds_dir, sp_dir):
         d.mkdir(parents=True, exist_ok=True)
     gds = gds_dir / f"{cell.name}.gds"
-    if gds.exists():
-        gds.unlink()
+    # the Tcl loads the cell by name: an old .mag would be loaded and painted over
+    for old in (gds, mag_dir / f"{cell.name}.mag"):
+        if old.exists():
+            old.unlink()
     tcl = tcl_dir / f"{cell.name}.tcl"
     tcl.write_text(cell.draw().text(gds_path=str(gds.resolve())))
     run_magic(tcl.resolve(), mag_dir)

@@ -9,9 +9,9 @@ from pathlib import Path
 
 from chitank import tech
 from chitank.primitives import ParameterError
-from chitank.primitives.spiral import SquareSpiral
+from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 
-PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral,)}
+PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral)}
 TOP_KEYS = {"kit", "cell"}
 
 

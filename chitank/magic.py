@@ -42,8 +42,13 @@ class Tcl:
         if not cell or not all(c.isalnum() or c == "_" for c in cell):
             raise GeometryError(f"cell name {cell!r}: letters, digits and _ only")
         self.cell = cell
+        # Magic's internal unit in the kit is 10 nm (gdsii style: scalefactor 10
+        # nanometers) and the grid is 5 nm: a box finer than the unit rescales
+        # Magic's grid, but a polygon is snapped to the unit it finds. So the
+        # unit is halved first, for every cell alike.
         self.lines = [
             "drc off",
+            "scalegrid 1 2",
             "snap internal",
             f"load {cell} -silent",
         ]

@@ -22,3 +22,21 @@ def test_unknown_layer_refused(tmp_path):
                    "paint nolayer\nsave bad\nquit -noprompt\n")
     with pytest.raises(BuildError, match="nolayer"):
         run_magic(tcl, tmp_path)
+
+
+def test_rebuild_does_not_keep_an_old_mag(tmp_path):
+    """A .mag left by an earlier build (of older code) is not loaded and painted over."""
+    import klayout.db as db
+    cell = SquareSpiral(2, 6, 2, 60)
+    build_cell(cell, tmp_path)
+    mag = tmp_path / "mag" / f"{cell.name}.mag"
+    text = mag.read_text()
+    # a metal5 square at 5 to 7 um, in the spiral's empty centre (the .mag's unit is 10 nm here)
+    assert "magscale" not in text
+    stray = "<< metal5 >>\nrect 500 500 700 700\n"
+    mag.write_text(text.replace("<< end >>", stray + "<< end >>"))
+    gds = build_cell(cell, tmp_path)
+    ly = db.Layout()
+    ly.read(str(gds))
+    met5 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(72, 20)))
+    assert (met5 & db.Region(db.Box(5000, 5000, 7000, 7000))).is_empty()

@@ -432,3 +432,39 @@ def test_cli_module_runs(built):
                          capture_output=True, text=True, cwd=ROOT, timeout=60)
     assert res.returncode == 1
     assert "difference: shape: layout square, declared octagon" in res.stdout
+
+
+# ------------------------------------------------------------ octagons drawn by Magic
+
+MAGIC_OCTAGONS = [(2, 12, 2, 150), (4, 8, 2, 300)]
+
+
+@pytest.fixture(scope="module")
+def built_octagons(tmp_path_factory):
+    out = tmp_path_factory.mktemp("oct")
+    return {p: build_cell(OctagonSpiral(*p), out) for p in MAGIC_OCTAGONS}
+
+
+@pytest.mark.parametrize("params", MAGIC_OCTAGONS)
+def test_magic_octagon_reads_back_equal(built_octagons, params):
+    rb = read_back(built_octagons[params])
+    assert rb.shape == "octagon"
+    assert compare(rb, OctagonSpiral(*params)) == []
+
+
+def test_octagon_point_with_unequal_legs_refused(built_octagons, tmp_path):
+    """The inner end's point moved 0.5 um along one leg: no longer the via square's corner."""
+    src = built_octagons[(2, 12, 2, 150)]
+    sp = OctagonSpiral(2, 12, 2, 150)
+    pts = sp.outline_nm()
+    k = len(pts) // 2  # the point sits in the middle of the outline
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.top_cell()
+    li = ly.find_layer(*tech.gds_layers()["met5"])
+    x, y = pts[k]
+    top.shapes(li).insert(db.Box(x - 10, y - 500, x + 500, y + 10))
+    path = tmp_path / "legs.gds"
+    ly.write(str(path))
+    with pytest.raises(SpiralCheckError, match="not one constant-width strip"):
+        read_back(path)

@@ -111,3 +111,74 @@ def test_tcl_paints():
     assert "label A FreeSans 1 0 0 0 c metal5" in lines
     assert "label B FreeSans 1 0 0 0 c metal5" in lines
     assert lines.count("port make 1") == 1 and lines.count("port make 2") == 1
+
+
+# ---------------------------------------------------------------- octagon
+
+import klayout.db as db  # noqa: E402
+
+from chitank.magic import GeometryError, Tcl  # noqa: E402
+from chitank.primitives.spiral import OctagonSpiral  # noqa: E402
+
+OCTAGONS = [(2, 12, 2, 150), (3, 10, 2, 250), (4, 8, 2, 300), (2.5, 12, 2, 200)]
+
+
+@pytest.mark.parametrize("n, w_um, s_um, dout_um", OCTAGONS)
+def test_octagon_8n_sides_at_45_degrees(n, w_um, s_um, dout_um):
+    turns = turns_of(OctagonSpiral(n, w_um, s_um, dout_um))
+    assert len(turns) == round(8 * n)
+    for k, seg in enumerate(turns):
+        (xa, ya), (xb, yb) = seg.start, seg.end
+        dx, dy = nm(xb) - nm(xa), nm(yb) - nm(ya)
+        if k % 2 == 0:
+            assert (dx == 0) != (dy == 0)          # a flat
+        else:
+            assert dx != 0 and abs(dx) == abs(dy)  # a diagonal
+        for v in (xa, ya, xb, yb):
+            assert nm(v) % GRID_NM == 0
+
+
+@pytest.mark.parametrize("n, w_um, s_um, dout_um", OCTAGONS)
+def test_octagon_outline_width_and_spacing(n, w_um, s_um, dout_um):
+    sp = OctagonSpiral(n, w_um, s_um, dout_um)
+    pts = sp.outline_nm()
+    assert all(x % GRID_NM == 0 and y % GRID_NM == 0 for x, y in pts)
+    poly = db.Region(db.Polygon([db.Point(x, y) for x, y in pts]))
+    assert poly.merged().count() == 1 and not list(poly.merged().each())[0].holes()
+    # the spacing s between turns everywhere; the width w (a diagonal within
+    # 3.6 nm) everywhere but at the point of the inner end, which keeps the met5 rule
+    assert poly.space_check(nm(s_um)).is_empty()
+    inner = [seg for seg in sp.segments() if seg.role == "underpass"][0].start
+    ix, iy = nm(inner[0]), nm(inner[1])
+    for pair in poly.width_check(nm(w_um) - 4).each():
+        for e in (pair.first, pair.second):
+            for pt in (e.p1, e.p2):
+                assert max(abs(pt.x - ix), abs(pt.y - iy)) <= nm(w_um), (pt, inner)
+    assert poly.width_check(nm(tech.rules()["met5_width_um"])).is_empty()
+    assert not poly.width_check(nm(w_um) + 4).is_empty()
+
+
+def test_octagon_flat_pitch_and_outer_size():
+    turns = turns_of(OctagonSpiral(3, 10, 2, 250))
+    bottoms = sorted({nm(t.start[1]) for t in turns if t.start[1] == t.end[1] and t.start[1] < 0})
+    assert [b - a for a, b in zip(bottoms, bottoms[1:])] == [12000, 12000]
+    assert -bottoms[0] + 5000 == 125000  # outer flat's edge at dout/2
+
+
+def test_octagon_vertex_off_the_grid_refused(monkeypatch):
+    sp = OctagonSpiral(3, 10, 2, 250)
+    r0, p, c0, dc = sp._line_values_nm()
+    monkeypatch.setattr(OctagonSpiral, "_line_values_nm", lambda self: (r0, p, c0 + 2, dc))
+    with pytest.raises(ParameterError, match="off the"):
+        OctagonSpiral(3, 10, 2, 250)
+
+
+def test_emitter_refuses_an_off_grid_polygon_point():
+    t = Tcl("x")
+    with pytest.raises(GeometryError):
+        t.polygon("metal5", [(0, 0), (10.002, 0), (10.002, 10.002)])
+
+
+def test_octagon_too_small_refused():
+    with pytest.raises(ParameterError):
+        OctagonSpiral(4, 12, 2, 120)

@@ -216,6 +216,32 @@ def _strips(pts):
     return found
 
 
+def _pointed_strips(pts):
+    """Readings of a strip whose one end is a point: the octagon's inner end,
+    where a square of side w/sqrt(2), set square to the axes and centred on
+    the end of the last (diagonal) side, covers the inner via. The point is a
+    corner of 90 degrees between two equal edges; without it the outline is a
+    strip whose cap joins the point's two neighbours, and the point lies on the
+    centreline, half a cap beyond the end."""
+    n = len(pts)
+    found = []
+    for i in range(n):
+        a, v, b = pts[i - 1], pts[i], pts[(i + 1) % n]
+        la, lb = _len(_sub(v, a)), _len(_sub(b, v))
+        if abs(la - lb) > TOL_NM or abs(_dot(_sub(v, a), _sub(b, v))) > TOL_NM * max(la, lb):
+            continue
+        mid = ((a[0] + b[0]) / 2, (a[1] + b[1]) / 2)
+        for s in _strips(pts[:i] + pts[i + 1:]):
+            for strip in (s, s.reversed()):
+                end = strip.centre[-1]
+                if _len(_sub(mid, end)) > TOL_NM:
+                    continue
+                u = _unit(_sub(end, strip.centre[-2]))
+                if _len(_sub(v, _add(end, u, strip.cap1_nm / 2))) <= TOL_NM:
+                    found.append(s)
+    return found
+
+
 def _strip(poly, nm_per_dbu, what, w_nm=None):
     """The piece read as one strip, or None; a piece with a hole is None too.
 
@@ -223,7 +249,8 @@ def _strip(poly, nm_per_dbu, what, w_nm=None):
     nearest w_nm, or the narrowest, is taken."""
     if poly.holes():
         return None
-    found = _strips(_hull_nm(poly, nm_per_dbu, what))
+    pts = _hull_nm(poly, nm_per_dbu, what)
+    found = _strips(pts) or _pointed_strips(pts)
     if not found:
         return None
     key = (lambda s: abs(s.cap0_nm - w_nm)) if w_nm is not None else (lambda s: s.cap0_nm)

@@ -128,15 +128,12 @@ class SquareSpiral:
         t = Tcl(self.name)
         w = self.w_um
         h = w / 2.0
-        turns = [s_ for s_ in segs if s_.role == "turn"]
         under = [s_ for s_ in segs if s_.role == "underpass"][0]
         lead_a, lead_b = segs[0], segs[-1]
-        for seg in turns:
-            t.box(tech.MET5, *rect_of(seg))
+        self._paint_turns(t, segs)
         t.box(tech.MET4, *rect_of(under))
         # A lead: runs west from the outer corner (segment 0 runs east); port on its last w
         ax0, ay = lead_a.start
-        t.box(tech.MET5, *rect_of(lead_a, extend_um=0))
         t.port("A", tech.MET5, ax0, ay - h, ax0 + w, ay + h, 1)
         # B: via square on met5, marker, pad
         (qx, qy), (bx, by) = lead_b.start, lead_b.end
@@ -158,9 +155,20 @@ class SquareSpiral:
         t.box(tech.MET5, *span(m1, end))
         t.port("B", tech.MET5, *span(m1, end), 2)
         e = r["met5_via4_enclosure_um"]
-        for (cx, cy) in (under.start, under.end):
-            t.box(tech.VIA4, cx - h + e, cy - h + e, cx + h - e, cy + h - e)
+        for (cx, cy), half in ((under.start, self._inner_pad_half_um()), (under.end, h)):
+            t.box(tech.VIA4, cx - half + e, cy - half + e, cx + half - e, cy + half - e)
         return t
+
+    def _paint_turns(self, t, segs):
+        """The A lead and the turns on met5: a box for each, the turns' boxes
+        running w/2 past their ends so that the corners are filled."""
+        for seg in segs[1:-2]:
+            t.box(tech.MET5, *rect_of(seg))
+        t.box(tech.MET5, *rect_of(segs[0], extend_um=0))
+
+    def _inner_pad_half_um(self):
+        """Half the side of the met5 square over the inner via."""
+        return self.w_um / 2.0
 
     def marker_wl_um(self):
         """Width and length of the marker resistor as Magic extracts it."""
@@ -209,12 +217,28 @@ class OctagonSpiral(SquareSpiral):
     def _grid_nm(self):
         return round(tech.rules()["grid_um"] * 1000)
 
+    def _diag_offset_nm(self):
+        """D: the change of c = |x| + |y| between a diagonal side's centreline and
+        its edge, w / sqrt(2) rounded to the grid. A diagonal side is sqrt(2) D
+        wide: w to within 3.6 nm."""
+        g = self._grid_nm()
+        return round(_nm(self.w_um) / 2 ** 0.5 / g) * g
+
+    def _pad_nm(self):
+        """P: the side of the met5 square over the inner via, D rounded down to
+        twice the grid so that the square's corners fall on the grid."""
+        g2 = 2 * self._grid_nm()
+        return self._diag_offset_nm() // g2 * g2
+
     def _line_values_nm(self):
         g = self._grid_nm()
         r0 = (_nm(self.dout_um) - _nm(self.w_um)) // 2
         p = _nm(self.w_um) + _nm(self.s_um)
         c0 = round(r0 * 2 ** 0.5 / g) * g
-        dc = -(-round(p * 2 ** 0.5 * 1000) // (g * 1000)) * g  # ceil to the grid
+        # the diagonals' pitch keeps both the centreline pitch p and the edge
+        # spacing s: dc >= sqrt(2) p and dc - 2 D >= sqrt(2) s; ceil to the grid
+        need = max(p * 2 ** 0.5, 2 * self._diag_offset_nm() + _nm(self.s_um) * 2 ** 0.5)
+        dc = -(-round(need * 1000) // (g * 1000)) * g
         return r0, p, c0, dc
 
     def _side(self, j):
@@ -268,10 +292,49 @@ class OctagonSpiral(SquareSpiral):
         u = _cw8(d_last, 2 if d_last[0] == 0 or d_last[1] == 0 else 3)
         return self._with_leads(turns, u)
 
-    def draw(self):
-        raise ParameterError("the octagonal spiral's layout is not drawn yet "
-                             "(pending row chitank:primitive:spiral_octagon)")
+    def _edge(self, j, side):
+        """Side j's edge line on the outer (side = +1) or inner (-1) side."""
+        normal, value = self._side(j)
+        off = _nm(self.w_um) // 2 if j % 2 == 0 else self._diag_offset_nm()
+        return normal, value + side * off
+
+    def outline_nm(self):
+        """The met5 polygon of the A lead and the turns, in nm: mitred joins,
+        the A lead's square end at its west end, and at the inner end a point:
+        the last (diagonal) side runs on until its edges meet the two sides of
+        the square of side P centred on the inner end, which covers the inner
+        via; that square's far corner is the point. Every vertex is where two
+        edge lines meet, so on the grid."""
+        pts = self._turn_points_nm()
+        count = len(pts) - 1
+        if count % 2 != 0:
+            raise ParameterError("the octagon's last side is not a diagonal")
+        _via_c, _marker, end = self._lead_stack_nm()
+        h = _nm(self.w_um) // 2
+        y0 = pts[0][1]
+        outer = [(-end, y0 - h)] + [self._meet(self._edge(j - 1, 1), self._edge(j, 1)) for j in range(1, count)]
+        inner = [(-end, y0 + h)] + [self._meet(self._edge(j - 1, -1), self._edge(j, -1)) for j in range(1, count)]
+        d = _DIRS8[(count - 1) % 8]
+        n_out = (d[1], -d[0])
+        half = self._pad_nm() // 2
+        x, y = pts[-1]
+        tip = (x + half * d[0], y + half * d[1])
+
+        def axis_line_through_tip(v):
+            """The horizontal or vertical line through the tip along v."""
+            normal = (0, 1) if v[1] == 0 else (1, 0)
+            return normal, normal[0] * tip[0] + normal[1] * tip[1]
+
+        last = count - 1
+        leg_out = self._meet(self._edge(last, 1), axis_line_through_tip((d[0] - n_out[0], d[1] - n_out[1])))
+        leg_in = self._meet(self._edge(last, -1), axis_line_through_tip((d[0] + n_out[0], d[1] + n_out[1])))
+        return outer + [leg_out, tip, leg_in] + inner[::-1]
+
+    def _paint_turns(self, t, segs):
+        t.polygon(tech.MET5, [(x / 1000.0, y / 1000.0) for x, y in self.outline_nm()])
+
+    def _inner_pad_half_um(self):
+        return self._pad_nm() / 2000.0
 
     def schematic(self):
-        raise ParameterError("the octagonal spiral's cell is not built yet "
-                             "(pending row chitank:primitive:spiral_octagon)")
+        return super().schematic().replace("square met5 spiral", "octagonal met5 spiral", 1)

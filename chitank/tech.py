@@ -3,8 +3,9 @@
 The rule values are read, by command, out of the kit's Magic technology file
 (its drc section and its gdsii output style), where each rule carries the name
 that the kit's rule manual gives it: SkyWater SKY130 PDK documentation, section
-"Periphery Rules", tables met4, via4 and met5 (rules met4.1, met4.2, met5.1,
-met5.2, met5.3, met5.4, via4.1, via4.2, via4.4), and the manufacturing grid.
+"Periphery Rules", tables met1, met4, via4 and met5 (rules met1.1, met1.2,
+met4.1, met4.2, met5.1, met5.2, met5.3, met5.4, via4.1, via4.2, via4.4), and the
+manufacturing grid.
 Nothing here is retyped from a document.
 """
 import os
@@ -16,6 +17,7 @@ KIT = "sky130"
 PDK_VARIANT = "sky130A"
 
 # Magic layer types that the generators paint (the kit's Magic technology file, section types).
+MET1 = "metal1"
 MET4 = "metal4"
 MET5 = "metal5"
 VIA4 = "via4"
@@ -73,6 +75,8 @@ _RULES = (
     ("via4_m4_size_um", "width", "via4.1 + 2 * via4.4"),
     ("via4_m4_space_um", "spacing", "via4.2 - 2 * via4.4"),
     ("met5_via4_enclosure_um", "surround", "met5.3 - via4.4"),
+    ("met1_width_um", "width", "met1.1"),
+    ("met1_space_um", "spacing", "met1.2"),
 )
 
 
@@ -113,10 +117,16 @@ def grid_um():
     return rules()["grid_um"]
 
 
-def gds_layers(tech_path=None):
-    """GDS (layer, datatype) of met4, via4, met5 and the met5 resistor marker, read
-    from the kit's Magic technology file, section cifoutput, style gdsii: each
-    "layer NAME types" line, its operators, then its "calma LAYER DATATYPE" line."""
+# gds_layers() keys and the layer names of the gdsii output style
+_GDS_NAMES = {"met1": "MET1", "met4": "MET4", "via4": "VIA4", "met5": "MET5", "met5_marker": "MET5RES"}
+_GDS_KEYS = ("met4", "via4", "met5", "met5_marker")
+
+
+def gds_layers(tech_path=None, keys=_GDS_KEYS):
+    """GDS (layer, datatype) of met4, via4, met5 and the met5 resistor marker (or
+    of the keys asked for, "met1" among them), read from the kit's Magic
+    technology file, section cifoutput, style gdsii: each "layer NAME types"
+    line, its operators, then its "calma LAYER DATATYPE" line."""
     path = Path(tech_path) if tech_path else magic_tech_path()
     text = path.read_text(errors="replace")
     gds = _section(_section(text, r"^cifoutput\s*$"), r"^style gdsii\s*$", r"^style\s")
@@ -131,7 +141,10 @@ def gds_layers(tech_path=None):
         if m and name is not None and name not in calma:
             calma[name] = (int(m.group(1)), int(m.group(2)))
     out = {}
-    for key, layer in (("met4", "MET4"), ("via4", "VIA4"), ("met5", "MET5"), ("met5_marker", "MET5RES")):
+    for key in keys:
+        if key not in _GDS_NAMES:
+            raise KitError(f"no GDS layer {key!r} in chitank.tech (only {', '.join(_GDS_NAMES)})")
+        layer = _GDS_NAMES[key]
         if layer not in calma:
             raise KitError(f"no layer {layer} with a calma line in the gdsii output style "
                            f"of the Magic technology file {path}")

@@ -1,14 +1,14 @@
 """The sky130 back-end stack that the inductor model needs, read by command
 out of the kit's own files: nothing here is retyped.
 
-- Heights and thicknesses of met4, via4 and met5: the kit's Magic technology
+- Heights and thicknesses of met1, met4, via4 and met5: the kit's Magic technology
   file, extract section (``height TYPE BOTTOM THICKNESS``, um).
 - Capacitance coefficients to the substrate (area, aF/um2; perimeter fringe,
   aF/um) and of met5 over met4 (aF/um2): the same section, the block of the
   capacitance corner asked for: nominal ``variants (),(orig),(si)``, low
   ``variants (hrlc),(lrlc)``, high ``variants (hrhc),(lrhc)``.
-- Sheet resistance of met4 and met5 for the resistor corner (kit parameters
-  sw_sky130_fd_pr__res_generic_m4_rs and _m5_rs, with corner_factor 1 as the
+- Sheet resistance of met1, met4 and met5 for the resistor corner (kit
+  parameters sw_sky130_fd_pr__res_generic_m1_rs, _m4_rs and _m5_rs, with corner_factor 1 as the
   kit's sky130.lib.spice sets it) and the temperature coefficients tc1, tc2
   and tref of the kit's models sky130_fd_pr__res_generic_m4 and _m5.
 """
@@ -21,8 +21,8 @@ from chitank import tech
 RES_CORNERS = ("nom", "low", "high")
 CAP_CORNERS = ("nom", "low", "high")
 _CAP_VARIANTS = {"nom": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
-_MAGIC_TYPES = {"met4": "allm4", "met5": "allm5", "via4": "v4"}
-_KIT_NAMES = {"met4": "m4", "met5": "m5"}
+_MAGIC_TYPES = {"met1": "allm1", "met4": "allm4", "met5": "allm5", "via4": "v4"}
+_KIT_NAMES = {"met1": "m1", "met4": "m4", "met5": "m5"}
 
 
 class StackError(tech.KitError):
@@ -47,7 +47,7 @@ def _extract_section(tech_path=None):
 
 @lru_cache(maxsize=None)
 def heights_um(tech_path=None):
-    """{layer: (bottom_um, thickness_um)} for met4, via4 and met5."""
+    """{layer: (bottom_um, thickness_um)} for met1, met4, via4 and met5."""
     sec = _extract_section(tech_path)
     out = {}
     for layer, mtype in _MAGIC_TYPES.items():
@@ -89,7 +89,9 @@ def caps(corner="nom", tech_path=None):
     """Capacitance coefficients of the corner's block, in aF/um2 and aF/um.
 
     Keys: met5_area, met5_fringe, met4_area, met4_fringe (to the substrate,
-    field region) and met5_met4_overlap.
+    field region); met5_met4_overlap; and met5_met1_overlap, met5_met1_fringe,
+    met4_met1_overlap, met4_met1_fringe (area and sideoverlap coefficients of
+    met5 and met4 over met1, the shield's layer).
     """
     block = _cap_block(_extract_section(tech_path), corner)
     out = {}
@@ -100,10 +102,17 @@ def caps(corner="nom", tech_path=None):
             if not m:
                 raise StackError(f"no '{word} {mtype} {kind}' line in the {corner} capacitance block")
             out[f"{layer}_{key}"] = float(m.group(1))
-    m = re.search(r"^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([\d.eE+-]+)\s*$", block, re.M)
-    if not m:
-        raise StackError(f"no 'defaultoverlap allm5 metal5 allm4 metal4' line in the {corner} block")
-    out["met5_met4_overlap"] = float(m.group(1))
+    for key, word, upper, lower in (("met5_met4_overlap", "defaultoverlap", "allm5 metal5", "allm4 metal4"),
+                                    ("met5_met1_overlap", "defaultoverlap", "allm5 metal5", "allm1 metal1"),
+                                    ("met5_met1_fringe", "defaultsideoverlap", "allm5 metal5", "allm1 metal1"),
+                                    ("met4_met1_overlap", "defaultoverlap", "allm4 metal4", "allm1 metal1"),
+                                    ("met4_met1_fringe", "defaultsideoverlap", "allm4 metal4", "allm1 metal1")):
+        pat = r"^\s*" + word + r"\s+" + upper.replace(" ", r"\s+") + r"\s+" + lower.replace(" ", r"\s+") \
+            + r"\s+([\d.eE+-]+)\s*$"
+        m = re.search(pat, block, re.M)
+        if not m:
+            raise StackError(f"no '{word} {upper} {lower}' line in the {corner} capacitance block")
+        out[key] = float(m.group(1))
     return out
 
 
@@ -119,7 +128,7 @@ def _param(text, name):
 def sheet_ohm_sq(layer, corner="nom"):
     """Sheet resistance of met4 or met5 at the resistor corner, at the kit's tref."""
     if layer not in _KIT_NAMES:
-        raise StackError(f"layer {layer!r}: only met4 and met5")
+        raise StackError(f"layer {layer!r}: only met1, met4 and met5")
     if corner not in RES_CORNERS:
         raise StackError(f"resistor corner {corner!r}: only {', '.join(RES_CORNERS)}")
     path = _continuous_dir() / f"parameters_res_{corner}.spice"
@@ -132,7 +141,7 @@ def sheet_ohm_sq(layer, corner="nom"):
 def temperature_coefficients(layer):
     """(tc1 per K, tc2 per K2, tref in C) of the kit's metal resistor model."""
     if layer not in _KIT_NAMES:
-        raise StackError(f"layer {layer!r}: only met4 and met5")
+        raise StackError(f"layer {layer!r}: only met1, met4 and met5")
     path = _continuous_dir() / "models_resistors.spice"
     if not path.is_file():
         raise StackError(f"the kit's resistor models are missing: {path}")

@@ -70,8 +70,8 @@ def test_heights_refuse_garbled_file(path):
 
 
 def test_heights_name_no_other_layer():
-    # heights_um takes no layer; it gives the three layers that it reads and no other
-    assert sorted(stack.heights_um()) == ["met4", "met5", "via4"]
+    # heights_um takes no layer; it gives the four layers that it reads and no other
+    assert sorted(stack.heights_um()) == ["met1", "met4", "met5", "via4"]
 
 
 # capacitance coefficients
@@ -97,8 +97,12 @@ def _kit_caps_by_scan():
                ("defaultperimeter", "allm5", "metal5"): "met5_fringe",
                ("defaultareacap", "allm4", "metal4"): "met4_area",
                ("defaultperimeter", "allm4", "metal4"): "met4_fringe"}.get(tuple(words[:3]))
-        if words[:5] == ["defaultoverlap", "allm5", "metal5", "allm4", "metal4"]:
-            key = "met5_met4_overlap"
+        key = {("defaultoverlap", "allm5", "metal5", "allm4", "metal4"): "met5_met4_overlap",
+               ("defaultoverlap", "allm5", "metal5", "allm1", "metal1"): "met5_met1_overlap",
+               ("defaultsideoverlap", "allm5", "metal5", "allm1", "metal1"): "met5_met1_fringe",
+               ("defaultoverlap", "allm4", "metal4", "allm1", "metal1"): "met4_met1_overlap",
+               ("defaultsideoverlap", "allm4", "metal4", "allm1", "metal1"): "met4_met1_fringe",
+               }.get(tuple(words[:5]), key)
         if key:
             assert key not in out[corner], (corner, key)
             out[corner][key] = float(words[-1])

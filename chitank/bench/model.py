@@ -45,7 +45,7 @@ def model_of_cell(spiral, gds_dir, res, cap, temp_c):
     if diffs:
         raise BenchError(f"{spiral.name}: the layout read back differs from the cell's parameters: "
                          + "; ".join(diffs))
-    return pi.of_spiral(spiral, res, cap, temp_c, segments=rb.segments)
+    return pi.of_spiral(spiral, res, cap, temp_c, segments=rb.segments, gds=gds)
 
 
 def run_ngspice(deck_path, log_path):

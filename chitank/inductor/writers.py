@@ -32,13 +32,18 @@ def subckt_pi(model, f_hz, name=None):
             f"RS A m {_fmt(rs)}\n"
             f"LS m B {_fmt(model.ls_nh)}n\n"
             f"CS A B {_fmt(model.cs_f)}\n"
-            f"COXA A xa {_fmt(model.cox_f / 2)}\n"
-            f"RSIA xa SUB {_fmt(model.rsi_ohm)}\n"
-            f"CSIA xa SUB {_fmt(model.csi_f)}\n"
-            f"COXB B xb {_fmt(model.cox_f / 2)}\n"
-            f"RSIB xb SUB {_fmt(model.rsi_ohm)}\n"
-            f"CSIB xb SUB {_fmt(model.csi_f)}\n"
-            ".ends\n")
+            + (f"COXA A xa {_fmt(model.cox_f / 2)}\n"
+               f"RSIA xa SUB {_fmt(model.rsi_ohm)}\n"
+               f"CSIA xa SUB {_fmt(model.csi_f)}\n"
+               f"COXB B xb {_fmt(model.cox_f / 2)}\n"
+               f"RSIB xb SUB {_fmt(model.rsi_ohm)}\n"
+               f"CSIB xb SUB {_fmt(model.csi_f)}\n" if model.cox_f > 0 and math.isfinite(model.rsi_ohm) else "")
+            + (f"* shielded mode: the branch to the grounded shield (coverage {model.shield_coverage:.4g})\n"
+               f"COXSA A sa {_fmt(model.cox_shield_f / 2)}\n"
+               f"RSHA sa SUB {_fmt(model.r_shield_ohm)}\n"
+               f"COXSB B sb {_fmt(model.cox_shield_f / 2)}\n"
+               f"RSHB sb SUB {_fmt(model.r_shield_ohm)}\n" if model.cox_shield_f > 0 else "")
+            + ".ends\n")
 
 
 def subckt_series(model, f_hz, sections=MIN_SECTIONS, name=None):

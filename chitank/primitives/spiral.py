@@ -8,6 +8,7 @@ from chitank import tech
 from chitank.geometry import EAST, NORTH, WEST, SOUTH, Segment, clockwise, rect_of
 from chitank.magic import Tcl
 from chitank.primitives import ParameterError, name_part, number
+from chitank.primitives.shield import Shield
 
 _DIRS = (EAST, NORTH, WEST, SOUTH)  # counter-clockwise, inward
 MARKER_LENGTH_UM = 2.0  # short piece of terminal B under rm5; its resistance is milliohms
@@ -25,21 +26,31 @@ class SquareSpiral:
 
     shape = "square"
     primitive = "spiral_square"
-    defaults = {"underpass": "met4"}
-    keys = ("n", "w", "s", "dout", "underpass")
+    defaults = {"underpass": "met4", "shield": "none"}
+    keys = ("n", "w", "s", "dout", "underpass", "shield")
 
-    def __init__(self, n, w, s, dout, underpass="met4"):
+    def __init__(self, n, w, s, dout, underpass="met4", shield="none"):
         self.n = number("n", n)
         self.w_um = number("w", w)
         self.s_um = number("s", s)
         self.dout_um = number("dout", dout)
         self.underpass = underpass
+        if shield not in ("none", "met1"):
+            raise ParameterError(f"shield = {shield!r}: only 'none' or 'met1' (the slotted "
+                                 "ground shield of chitank.primitives.shield)")
+        # the shield: Shield's defaults under the spiral's footprint, port VSS
+        self.shield = Shield(self.dout_um) if shield == "met1" else None
         self.check()
 
     @property
     def name(self):
         return (f"{self.primitive}_n{name_part(self.n)}_w{name_part(self.w_um)}"
-                f"_s{name_part(self.s_um)}_d{name_part(self.dout_um)}")
+                f"_s{name_part(self.s_um)}_d{name_part(self.dout_um)}"
+                + ("_pgs" if self.shield else ""))
+
+    @property
+    def ports(self):
+        return ["A", "B"] + (["VSS"] if self.shield else [])
 
     @property
     def din_um(self):
@@ -157,6 +168,8 @@ class SquareSpiral:
         e = r["met5_via4_enclosure_um"]
         for (cx, cy), half in ((under.start, self._inner_pad_half_um()), (under.end, h)):
             t.box(tech.VIA4, cx - half + e, cy - half + e, cx + half - e, cy + half - e)
+        if self.shield:
+            self.shield.paint(t, 3)
         return t
 
     def _paint_turns(self, t, segs):
@@ -181,7 +194,8 @@ class SquareSpiral:
                 f"dout={self.dout_um:g} um\n"
                 "* written by chitank.primitives.spiral from the cell's parameters; the met5 marker\n"
                 "* resistor stands between the ports for LVS (the spiral's metal is net A)\n"
-                f".subckt {self.name} A B\n"
+                + ("* VSS: the slotted met1 ground shield under the spiral, no device\n" if self.shield else "")
+                + f".subckt {self.name} {' '.join(self.ports)}\n"
                 f"R1 A B {tech.M5_RESISTOR} w={w:g} l={l_um:g}\n"
                 ".ends\n")
 

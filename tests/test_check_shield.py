@@ -370,3 +370,13 @@ def test_cli_module_runs(spiral, tmp_path):
                          capture_output=True, text=True, cwd=ROOT, timeout=120)
     assert res.returncode == 1
     assert "narrowest slot 0.495 um" in res.stdout
+
+
+def test_octagon_over_the_shield_passes(tmp_path):
+    """The generator's own octagon over its shield, drawn by Magic."""
+    from chitank.build import build_cell
+    from chitank.check.shield import check_shield
+    from chitank.primitives.spiral import OctagonSpiral
+    gds = build_cell(OctagonSpiral(3, 10, 2, 250, shield="met1"), tmp_path)
+    sc = check_shield(gds)
+    assert sc.coverage > 0.6 and sc.widest_piece_um <= 2.0 and sc.narrowest_slot_um >= 0.5

@@ -182,3 +182,20 @@ def test_emitter_refuses_an_off_grid_polygon_point():
 def test_octagon_too_small_refused():
     with pytest.raises(ParameterError):
         OctagonSpiral(4, 12, 2, 120)
+
+
+# ---------------------------------------------------------------- over the shield
+
+def test_shielded_spiral_name_ports_and_tcl():
+    sp = SquareSpiral(3, 10, 2, 250, shield="met1")
+    assert sp.name == "spiral_square_n3_w10_s2_d250_pgs"
+    assert ".subckt spiral_square_n3_w10_s2_d250_pgs A B VSS\n" in sp.schematic()
+    text = sp.draw().text()
+    assert "paint metal1" in text and "label VSS" in text and "port make 3" in text
+    assert "metal1" not in SquareSpiral(3, 10, 2, 250).draw().text()
+
+
+@pytest.mark.parametrize("bad", ["met2", "poly", True, ""])
+def test_unknown_shield_refused(bad):
+    with pytest.raises(ParameterError, match="shield"):
+        SquareSpiral(3, 10, 2, 250, shield=bad)

@@ -11,7 +11,10 @@ import sys
 from pathlib import Path
 
 COLUMNS = (("l_nh", "L (nH)"), ("l_mohan_nh", "Mohan L (nH)"), ("l_disagree_pct", "disagree (%)"),
-           ("q", "Q at 2.44 GHz"), ("srf_ghz", "SRF (GHz)"), ("cox_ff", "Cox (fF)"), ("rdc_ohm", "DC Rs (ohm)"))
+           ("q", "Q at 2.44 GHz"), ("srf_ghz", "SRF (GHz)"), ("cox_ff", "Cox to substrate (fF)"),
+           ("cox_shield_ff", "Cox to shield (fF)"), ("shield_coverage", "shield coverage"),
+           ("rdc_ohm", "DC Rs (ohm)"))
+NOT_SHIELDED = ("cox_shield_ff", "shield_coverage")
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -31,7 +34,8 @@ def main(argv):
     print("|---|---|" + "---|" * len(COLUMNS))
     for cell in cells:
         for c in CORNERS:
-            vals = [runs[c].get(f"{cell}_{k}", "missing") for k, _h in COLUMNS]
+            vals = [runs[c].get(f"{cell}_{k}", "-" if k in NOT_SHIELDED and not cell.endswith("_pgs")
+                                else "missing") for k, _h in COLUMNS]
             print(f"| spiral_{cell} | {c} | " + " | ".join(vals) + " |")
     print()
     print("| corner | l_disagree_pct (%) | ext_l_nh (nH) | ext_q | ext_c_ff (fF) | ext_cox_ff (fF) |")

@@ -138,6 +138,9 @@ def main(argv):
             print(f"{t}_q = {m.q(F_HZ):.4g}")
             print(f"{t}_srf_ghz = {m.srf_hz() / 1e9:.4g}")
             print(f"{t}_cox_ff = {m.cox_f * 1e15:.5g}")
+            if m.cox_shield_f > 0:
+                print(f"{t}_cox_shield_ff = {m.cox_shield_f * 1e15:.5g}")
+                print(f"{t}_shield_coverage = {m.shield_coverage:.4g}")
             print(f"{t}_rdc_ohm = {m.rdc_ohm:.5g}")
             (out_dir / f"{sp.name}_pi.spice").write_text(writers.subckt_pi(m, F_HZ))
             freqs = writers.log_freqs_hz(1e8, 2e10)

@@ -16,6 +16,7 @@ parameters (design review R3), and builds the model from the segments it read.
 | Cs | `capacitance.py` | eps_ox A_overlap / t_M4-M5 over the turns the underpass crosses | thesis, Eq. 2-6 |
 | Cox | `capacitance.py` | area times the kit's area coefficient, plus the kit's fringe coefficient on edges that face no parallel edge within the layer's height; Cox/2 at each port | thesis, Fig. 2-2, with a fringe term |
 | Rsi, Csi | `substrate.py` | scaled by area from a reference pad, half the metal footprint at each port | thesis, Eqs. 2-7 to 2-9 |
+| shielded mode | `shield.py` | over the slotted met1 shield: the capacitance split by the coverage that the shield check measured (the kit's met5/met4 over met1 coefficients under it, to the substrate elsewhere), the shield's branch Cox_shield/2 plus its resistance (spine and fingers, from the drawn sizes and the kit's met1 sheet resistance) at each port; a shield that fails the shield check is refused with the check's message | *Through-Silicon-Via Inductor: Is It Real or Just a Fantasy?*, Sec. 1.3.2 |
 | Q, SRF | `pi.py` | Q = Im(Zin)/Re(Zin) with B and SUB grounded; SRF where Im(Zin) first crosses zero | thesis, Sec. 2.2.4 |
 
 Kit data, read by command (`chitank/stack.py`), never retyped: met4, via4 and met5
@@ -32,6 +33,8 @@ Stated assumptions, not kit data:
 | substrate resistivity | 10 ohm cm | the thesis's CMOS-grade substrate (Sec. 3.1: 10 to 20 ohm cm; Fig. 2-6: 10 ohm cm); *Through-Silicon-Via Inductor: Is It Real or Just a Fantasy?*, Sec. 3.1: 10 S/m is normal for digital applications |
 | silicon permittivity | 11.9 | - |
 | reference pad | 100 um square; Rpad = rho / (4 r) of the equal-area disc; Rpad Cpad = rho eps | no pad was measured on this flow |
+| shield resistance | each half of the spine ring a third of its end-to-end resistance, the halves in parallel; fingers rsh (dout/6) / (4 dout coverage); twice that in each port's branch | an estimate from the drawn sizes; the shield is not extracted with resistance (pending row chitank:tool:rc_extraction) |
+| leads over the shield | counted at the footprint's coverage | a simplification: they lie partly outside the footprint |
 
 Left out, and so not in any figure below: proximity effect between turns, the vias'
 resistance, the kit's width bias dw of the metal resistor models (about 0.5% of R at
@@ -39,36 +42,53 @@ w = 10 um), and the substrate's eddy currents.
 
 ## 2. The test cells
 
-Run M1: `signoff run signoff/primitives.toml` on 2026-12-25 at commit a5c0d5e (the model
-bench is a command bench, so it ran once per corner: tt 27 C, ss 100 C with res and cap
+Run M2: `make primitives`, then `signoff run signoff/primitives.toml` on 2026-12-25 at
+commit 99430f1, 10:39 UTC: SIGNOFF PASS, 10 cells (five square, three octagonal, two
+over the shield), the shield fault caught. The model bench is a command bench, so it ran
+once per corner: tt 27 C, ss 100 C with res and cap
 high, ff -40 C with res and cap low). The table is as `python3
 scripts/model_figures_table.py build/signoff/primitives/spec/model` printed it from
 that run's logs. L and Mohan L do not depend on the corner; Q, SRF, Cox and DC Rs do.
 Q is at 2.44 GHz with the model's substrate branch.
 
-| cell | corner | L (nH) | Mohan L (nH) | disagree (%) | Q at 2.44 GHz | SRF (GHz) | Cox (fF) | DC Rs (ohm) |
-|---|---|---|---|---|---|---|---|---|
-| spiral_square_n2_w15_s2_d150 | tt | 0.78913 | 0.79961 | 6.003 | 5.814 | 32.44 | 144.8 | 1.9046 |
-| spiral_square_n2_w15_s2_d150 | ss | 0.78913 | 0.79961 | 6.003 | 4.038 | 27.75 | 174.42 | 2.7781 |
-| spiral_square_n2_w15_s2_d150 | ff | 0.78913 | 0.79961 | 6.003 | 9.212 | 35.38 | 127.91 | 1.1611 |
-| spiral_square_n2p5_w12_s2_d200 | tt | 2.0493 | 1.9973 | 0.4912 | 6.265 | 17.15 | 196.12 | 4.0369 |
-| spiral_square_n2p5_w12_s2_d200 | ss | 2.0493 | 1.9973 | 0.4912 | 4.356 | 14.75 | 236.25 | 5.8897 |
-| spiral_square_n2p5_w12_s2_d200 | ff | 2.0493 | 1.9973 | 0.4912 | 9.694 | 18.64 | 173.27 | 2.4587 |
-| spiral_square_n3_w10_s2_d250 | tt | 3.9587 | 4.0174 | 1.776 | 5.305 | 11.92 | 247.19 | 7.3095 |
-| spiral_square_n3_w10_s2_d250 | ss | 3.9587 | 4.0174 | 1.776 | 3.709 | 10.66 | 297.82 | 10.667 |
-| spiral_square_n3_w10_s2_d250 | ff | 3.9587 | 4.0174 | 1.776 | 7.902 | 12.65 | 218.39 | 4.4468 |
-| spiral_square_n3_w12_s2_d300 | tt | 4.8193 | 4.8949 | 1.836 | 4.755 | 8.529 | 337.17 | 7.3249 |
-| spiral_square_n3_w12_s2_d300 | ss | 4.8193 | 4.8949 | 1.836 | 3.312 | 7.645 | 407.2 | 10.689 |
-| spiral_square_n3_w12_s2_d300 | ff | 4.8193 | 4.8949 | 1.836 | 6.844 | 9.05 | 297.73 | 4.4559 |
-| spiral_square_n4_w6_s2_d300 | tt | 9.9224 | 9.9019 | 0.3376 | 2.996 | 7.379 | 260.79 | 19.935 |
-| spiral_square_n4_w6_s2_d300 | ss | 9.9224 | 9.9019 | 0.3376 | 2.101 | 6.869 | 313.38 | 29.095 |
-| spiral_square_n4_w6_s2_d300 | ff | 9.9224 | 9.9019 | 0.3376 | 4.248 | 7.666 | 230.55 | 12.119 |
+| cell | corner | L (nH) | Mohan L (nH) | disagree (%) | Q at 2.44 GHz | SRF (GHz) | Cox to substrate (fF) | Cox to shield (fF) | shield coverage | DC Rs (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| spiral_octagon_n2_w12_s2_d150 | tt | 0.80439 | 0.82024 | 8.971 | 5.176 | 35.39 | 115.66 | - | - | 2.2081 |
+| spiral_octagon_n2_w12_s2_d150 | ss | 0.80439 | 0.82024 | 8.971 | 3.594 | 29.95 | 138.93 | - | - | 3.2196 |
+| spiral_octagon_n2_w12_s2_d150 | ff | 0.80439 | 0.82024 | 8.971 | 8.217 | 38.88 | 102.22 | - | - | 1.3484 |
+| spiral_octagon_n3_w10_s2_d250 | tt | 3.4207 | 3.5668 | 5.901 | 5.619 | 12.65 | 221.76 | - | - | 6.4785 |
+| spiral_octagon_n3_w10_s2_d250 | ss | 3.4207 | 3.5668 | 5.901 | 3.914 | 10.98 | 267.05 | - | - | 9.4496 |
+| spiral_octagon_n3_w10_s2_d250 | ff | 3.4207 | 3.5668 | 5.901 | 8.475 | 13.67 | 195.89 | - | - | 3.9502 |
+| spiral_octagon_n3_w10_s2_d250_pgs | tt | 3.4207 | 3.5668 | 5.901 | 6.308 | 7.249 | 58.819 | 224.02 | 0.7348 | 6.4785 |
+| spiral_octagon_n3_w10_s2_d250_pgs | ss | 3.4207 | 3.5668 | 5.901 | 4.246 | 6.512 | 70.833 | 262.61 | 0.7348 | 9.4496 |
+| spiral_octagon_n3_w10_s2_d250_pgs | ff | 3.4207 | 3.5668 | 5.901 | 10.08 | 7.811 | 51.957 | 197.42 | 0.7348 | 3.9502 |
+| spiral_octagon_n4_w8_s2_d300 | tt | 7.5635 | 7.8462 | 4.221 | 3.767 | 7.289 | 276.29 | - | - | 12.742 |
+| spiral_octagon_n4_w8_s2_d300 | ss | 7.5635 | 7.8462 | 4.221 | 2.606 | 6.475 | 332.9 | - | - | 18.588 |
+| spiral_octagon_n4_w8_s2_d300 | ff | 7.5635 | 7.8462 | 4.221 | 5.381 | 7.772 | 244.04 | - | - | 7.7625 |
+| spiral_square_n2_w15_s2_d150 | tt | 0.78913 | 0.79961 | 6.003 | 5.814 | 32.44 | 144.8 | - | - | 1.9046 |
+| spiral_square_n2_w15_s2_d150 | ss | 0.78913 | 0.79961 | 6.003 | 4.038 | 27.75 | 174.42 | - | - | 2.7781 |
+| spiral_square_n2_w15_s2_d150 | ff | 0.78913 | 0.79961 | 6.003 | 9.212 | 35.38 | 127.91 | - | - | 1.1611 |
+| spiral_square_n2p5_w12_s2_d200 | tt | 2.0493 | 1.9973 | 0.4912 | 6.265 | 17.15 | 196.12 | - | - | 4.0369 |
+| spiral_square_n2p5_w12_s2_d200 | ss | 2.0493 | 1.9973 | 0.4912 | 4.356 | 14.75 | 236.25 | - | - | 5.8897 |
+| spiral_square_n2p5_w12_s2_d200 | ff | 2.0493 | 1.9973 | 0.4912 | 9.694 | 18.64 | 173.27 | - | - | 2.4587 |
+| spiral_square_n3_w10_s2_d250 | tt | 3.9587 | 4.0174 | 1.776 | 5.305 | 11.92 | 247.19 | - | - | 7.3095 |
+| spiral_square_n3_w10_s2_d250 | ss | 3.9587 | 4.0174 | 1.776 | 3.709 | 10.66 | 297.82 | - | - | 10.667 |
+| spiral_square_n3_w10_s2_d250 | ff | 3.9587 | 4.0174 | 1.776 | 7.902 | 12.65 | 218.39 | - | - | 4.4468 |
+| spiral_square_n3_w10_s2_d250_pgs | tt | 3.9587 | 4.0174 | 1.776 | 6.108 | 6.523 | 65.563 | 250.02 | 0.7348 | 7.3095 |
+| spiral_square_n3_w10_s2_d250_pgs | ss | 3.9587 | 4.0174 | 1.776 | 4.091 | 5.918 | 78.995 | 293.04 | 0.7348 | 10.667 |
+| spiral_square_n3_w10_s2_d250_pgs | ff | 3.9587 | 4.0174 | 1.776 | 9.762 | 6.995 | 57.925 | 220.31 | 0.7348 | 4.4468 |
+| spiral_square_n3_w12_s2_d300 | tt | 4.8193 | 4.8949 | 1.836 | 4.755 | 8.529 | 337.17 | - | - | 7.3249 |
+| spiral_square_n3_w12_s2_d300 | ss | 4.8193 | 4.8949 | 1.836 | 3.312 | 7.645 | 407.2 | - | - | 10.689 |
+| spiral_square_n3_w12_s2_d300 | ff | 4.8193 | 4.8949 | 1.836 | 6.844 | 9.05 | 297.73 | - | - | 4.4559 |
+| spiral_square_n4_w6_s2_d300 | tt | 9.9224 | 9.9019 | 0.3376 | 2.996 | 7.379 | 260.79 | - | - | 19.935 |
+| spiral_square_n4_w6_s2_d300 | ss | 9.9224 | 9.9019 | 0.3376 | 2.101 | 6.869 | 313.38 | - | - | 29.095 |
+| spiral_square_n4_w6_s2_d300 | ff | 9.9224 | 9.9019 | 0.3376 | 4.248 | 7.666 | 230.55 | - | - | 12.119 |
 
 | corner | l_disagree_pct (%) | ext_l_nh (nH) | ext_q | ext_c_ff (fF) | ext_cox_ff (fF) |
 |---|---|---|---|---|---|
-| tt | 6.003 | 4.3807 | 7.161 | 262.94 | 247.19 |
-| ss | 6.003 | 4.4121 | 4.911 | 262.94 | 297.82 |
-| ff | 6.003 | 4.3684 | 11.54 | 262.94 | 218.39 |
+| tt | 8.971 | 4.3807 | 7.161 | 262.94 | 247.19 |
+| ss | 8.971 | 4.4121 | 4.911 | 262.94 | 297.82 |
+| ff | 8.971 | 4.3684 | 11.54 | 262.94 | 218.39 |
 
 The second table is the bench's own cell, spiral_square_n3_w10_s2_d250, simulated by
 ngspice as Magic extracted it, with the marker resistor replaced by the model's series
@@ -78,8 +98,27 @@ ext_q is higher than the model's Q (which carries Rsi); ext_c_ff against ext_cox
 Magic's capacitance beside the model's Cox at the corner's capacitance coefficients
 (signoff extracts once, at the nominal coefficients).
 
-Result: l_disagree_pct = 6.003% at every corner (worst cell spiral_square_n2_w15_s2_d150),
-against the locked limit of at most 20%: **met** (row inductance_agreement, run M1).
+Result: l_disagree_pct = 8.971% at every corner (worst cell spiral_octagon_n2_w12_s2_d150),
+against the locked limit of at most 20%: **met** (row inductance_agreement, run M2; run M1,
+at commit a5c0d5e with the five square cells alone, gave 6.003%).
+
+### With and without the shield
+
+From the table above (run M2, tt, Q at 2.44 GHz):
+
+| spiral | L (nH) | Q | SRF (GHz) | capacitance to substrate / to shield (fF) |
+|---|---|---|---|---|
+| spiral_square_n3_w10_s2_d250 | 3.9587 | 5.305 | 11.92 | 247.19 / - |
+| spiral_square_n3_w10_s2_d250_pgs | 3.9587 | 6.108 | 6.523 | 65.563 / 250.02 |
+| spiral_octagon_n3_w10_s2_d250 | 3.4207 | 5.619 | 12.65 | 221.76 / - |
+| spiral_octagon_n3_w10_s2_d250_pgs | 3.4207 | 6.308 | 7.249 | 58.819 / 224.02 |
+
+Over the shield the covered share of the capacitance ends on met1 through a few ohms
+instead of on the substrate through Rsi (333 ohm at each port for the bare square), so Q
+rises by 15% (square) and 12% (octagon) at tt; the capacitance to ground rises, met1 being
+3.6 um under met5 where the substrate is 5.4 um under it, so the SRF falls by 43% (octagon) to 45% (square).
+L is the same: the model carries no image current in the slotted shield (the slots are
+what the shield check holds).
 
 ## 3. Second computations
 
@@ -96,6 +135,9 @@ Each runs in `make test` (tests named; figures as the tests assert them).
 | DC Rs | count of squares in the GDS times the kit's sheet resistance (stands in for signoff's "rc" extraction, which crashes: pending row chitank:tool:rc_extraction) | 10% | tests/test_layout_figures.py |
 | DC R of the substituted netlist | model's DC Rs, with the extraction's wire resistors removed (second review, case 6) | 1% | tests/test_substitute.py |
 | extracted run's L | model's L at 2.44 GHz | 5% | tests/test_bench_model.py |
+| capacitance to the shield | Magic's extraction of the built shielded cell, spiral's net to VSS | 15% | tests/test_shield_model.py |
+| L, Q at 2.44 GHz of the shielded pi subckt | ngspice ac run of the subckt | 2% | tests/test_shield_model.py |
+| the shield's resistance | the hand formula written out in the test | 1e-12 | tests/test_shield_model.py |
 
 Measured in the tests as written on 2026-12-25 (`build/venv/bin/python`, one-off runs of
 the tests' own functions): Cox 247.2 fF against Magic's 264.7 fF (-6.6%) for

@@ -26,6 +26,7 @@ All on the session's machine (8 cores), 2026-12-25, at commit a0be338 unless sta
 | X6b | as X6 on a scratch copy of fb52601, for spiral_square_n3_w10_s2_d250 and spiral_square_n3_w12_s2_d300; then Magic alone (`magic -dnull -noconsole` with the kit's magicrc) on X6's flat GDS with signoff's script, one step at a time | 09:49 to 09:52 | both cells FAIL as X6; Magic alone passes `extract all` and ends on signal 11 in `extresist all`, with or without `extresist simplify on` or a tolerance of 1 |
 | A4 | arithmetic, written out in the rows of case 4 | - | - |
 | M1 | `make primitives`, then `signoff run signoff/primitives.toml` with the model bench, at commit a5c0d5e (figures in *chitank: inductor model datasheet*, section 2) | 10:25 | SIGNOFF PASS primitives; spec row inductance_agreement met, 6.003% at every corner |
+| M2 | as M1, at commit 99430f1, with the octagonal and shielded cells and the shield fault (*chitank: inductor model datasheet*, section 2) | 10:39 | SIGNOFF PASS primitives: drc, lvs, pex 10 of 10, spec 2 of 2, faults 1 of 1; inductance_agreement 8.971% |
 
 The D decks are review study decks with ideal elements (D6: the extracted netlist of S1
 with the kit's tt models), not signed-off blocks; none runs at a process corner.
@@ -35,14 +36,14 @@ with the kit's tt models), not signed-off blocks; none runs at a process corner.
 | # | finding, in short | test or run that shows it handled | result | state |
 |---|---|---|---|---|
 | R1 | With an NMOS tail the outputs hang a VSG,p below VDD, so the varactors' bias follows VDD and pushing equals Kvco; a push bench at the VTUNE ends alone reads it low. | push bench figure `push.pushing_mhz_per_v` at every corner, worst of 5 VTUNE points, VTUNE held to ground; a test in which VTUNE written as {vdd} fails the push bench's own check | - | not built yet (vco:spec:pushing on the pending list) |
-| R2 | Greenhouse's sum over parallel segment pairs alone reads an octagon about a third below Mohan, so the locked 20% agreement row could never pass. | tests/test_greenhouse.py: `test_octagon_mohan_and_greenhouse_within_20_percent` (octagon n 3, w 10, s 2, dout 250 um, from the geometry function), `test_octagon_parallel_pairs_alone_read_low` (the parallel-pairs-only sum of the same octagon at least 10% below the full sum), the closed square loop against Grover's closed form, and the inclined filaments against Grover's form for filaments meeting at a point; run M1 (model bench) on the five square test cells | `make test` on 2026-12-25: all pass; octagon: Mohan 3.567 nH, Greenhouse 3.368 nH of the turns, 5.9% apart; parallel pairs alone give 2.572 nH, 28% below Mohan (one-off computation with the test's own sum, 2026-12-25); M1: l_disagree_pct = 6.003% (at most 20), every corner | met for the square cells (M1) and the octagon's geometry function (test); the octagonal cells come with issue 4 |
+| R2 | Greenhouse's sum over parallel segment pairs alone reads an octagon about a third below Mohan, so the locked 20% agreement row could never pass. | tests/test_greenhouse.py: `test_octagon_mohan_and_greenhouse_within_20_percent` (octagon n 3, w 10, s 2, dout 250 um, from the geometry function), `test_octagon_parallel_pairs_alone_read_low` (the parallel-pairs-only sum of the same octagon at least 10% below the full sum), the closed square loop against Grover's closed form, and the inclined filaments against Grover's form for filaments meeting at a point; run M1 (model bench) on the five square test cells; run M2 on the ten cells, with three octagons read back from their Magic-drawn GDS (tests/test_check_spiral.py `test_magic_octagon_reads_back_equal` too) | `make test` on 2026-12-25: all pass; octagon: Mohan 3.567 nH, Greenhouse 3.368 nH of the turns, 5.9% apart; parallel pairs alone give 2.572 nH, 28% below Mohan (one-off computation with the test's own sum, 2026-12-25); M1: l_disagree_pct = 6.003% (at most 20), every corner; M2: 8.971%, worst cell spiral_octagon_n2_w12_s2_d150 | met (M1, M2, tests) |
 | R3 | The "one turn removed" fault, set in the schematic, never reached the layout, so it could fail nothing. | read-back part: tests/test_check_spiral.py (each Magic-built square cell and two KLayout-drawn octagons read back equal to the generator; s one grid step off, a segment end one grid step off, a missing or second marker, a met5 bridge between two turns, an extra island each reported or refused); tests/test_bench_model.py `test_layout_differing_from_its_cell_fails`; run M1 reads every cell back before modelling it. Fault part: fault run one_turn_removed (spec:band_low fails) | `make test` on 2026-12-25: all pass; M1: all five cells read back equal to their parameters | read-back met (tests, M1); the fault waits for the VCO (chitank:fault:one_turn_removed) |
 | R4 | The swing cross-check used the peak amplitude, (4/pi) Itail Rp, for a peak-to-peak figure: off by 2. | swing cross-check test at a current-limited point against (8/pi) Itail Rp | - | not built yet (tune bench; vco:spec:swing) |
 | R5 | With the NMOS pair's ring deleted, a check that only proves the rings it finds closed still passes. | guard-ring fault run (rings derived from the devices in the GDS); test cases: one ring missing, one open by one contact pitch, all present | - | not built yet (chitank:check:guard_ring, chitank:fault:guard_ring_deleted) |
 | R6 | A code that rings down after a hard kick passes the band rows; failing the run on no oscillation turns the tail fault into a crash; no bench showed the bias leaving zero current. | test cases: tail current 0; loop gain 0.9 after a hard kick; the reference with its start-up path cut (powerup_vpp fails) | - | not built yet (vco:spec:powerup_swing; issue 6 case 3 adds a slow-ramp bias bench) |
 | R7 | overlap_mhz is wrong or empty at the band edges (holes straddling an edge, gaps wholly outside, one spanning code). | test cases: hole straddling 2.40, hole straddling 2.48, gap wholly outside (passes), one spanning code, codes out of frequency order | - | not built yet (vco:spec:band_overlap) |
 | R8 | Start-up gain at the middle code and pushing at the VTUNE ends are read where they are not worst. | a test in which the middle code is not the worst and the figure reports the worst | - | not built yet (vco:spec:startup_gain, vco:spec:pushing) |
-| R9 | The shield fault as slot width 0 crashes the generator or draws a plate that passes; a halved tail cannot fail a maximum-current row. | the shield and tail fault runs; shield test cases: solid plate, one slot bridged, slotted (passes) | - | not built yet (chitank:fault:shield_slots_filled, chitank:fault:tail_halved) |
+| R9 | The shield fault as slot width 0 crashes the generator or draws a plate that passes; a halved tail cannot fail a maximum-current row. | shield part: tests/test_shield.py `test_slot_zero_refused` (slot 0 refused by the generator, not drawn as a plate); tests/test_check_shield.py with the check's absolute bounds (coverage >= 0.6, pieces <= 2 um, slots >= 0.5 um, no hole): `test_solid_plate_fails`, `test_solid_plate_over_shield_fails`, `test_one_slot_bridged_fails`, `test_slot_below_minimum_fails` / `test_slot_at_minimum_passes`, `test_finger_above_maximum_fails`, `test_coverage_below_minimum_fails`, `test_slotted_passes`, `test_octagon_over_the_shield_passes`; tests/test_shield_model.py `test_solid_plate_refused_with_the_checks_message`; fault run shield_slots_filled (tests/faults/shield_slots_filled.patch paints the footprint solid after the fingers) in run M2. Tail part: the tail fault run | `make test` on 2026-12-25: all pass; M2: `PASS faults 1 of 1` (the check passes on the clean copy and prints "is wider than MAX_FINGER_UM" on the patched one); a one-off run of the patched generator on one cell, 2026-12-25, printed "widest piece 250 um: a met1 piece at (-125, -125, 125, 125) um under the footprint is wider than MAX_FINGER_UM = 2 um" | shield part met (tests, M2); the shield fault is still to be planted in the VCO and the tail fault waits for the VCO (chitank:fault:shield_slots_filled, chitank:fault:tail_halved) |
 | R10 | CI as first planned took about 110 min on 2 cores, over the 60. | the budget table from measured run times; CI wall time printed by `.ci/run` | *CI budget*, section Measured: `bash .ci/run` at da30e89, 2026-12-25, 18 s total on 2 cores (every step as printed by `.ci/run`); the rows of runs not built keep the plan's estimates (*CI budget*, section Plan) | in work (measured for what is built) |
 | R11 | If the primitives config could hold no pending row, the spiral, the read-back, both formulas and the model bench would all have to land at once. | this issue's CI: the primitives sign-off open on the model row alone, every square spiral cell passing drc, lvs and pex | S1: `SIGNOFF OPEN primitives (not signed off): 4 passed; open: spec`; drc, lvs, pex each 5 of 5 passed (lvs: "1 devices and 2 ports match" for each cell); the only failing item is `inductance_agreement: there is no [[bench]] named model yet [open: ...]` | met (S1); CI repeats the same run |
 | R12 | VBE/R alone moves the current 1.19x at ff and 0.82x at ss, and a reference on the core's pin lets a core sized for ss draw over 3 mA at ff. | the per-corner budget table in the design notes; current bench at every corner; the bias's current at ff, tt and ss printed | - | not built yet (chitank:vco:bias, vco:spec:core_current) |

@@ -40,6 +40,22 @@ printed them.
 | signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | s |
 | total | | 28 | s |
 
+### After issue 4 (octagonal spirals, the shield, its check and its fault)
+
+Run: `bash .ci/run` on a fresh clone of commit a32753c, empty HOME, 2026-12-25,
+held to 2 cores with `taskset -c 0,1`; exit 0, CI PASS. Step times as `.ci/run`
+printed them.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 12 | s |
+| test | `make test`: 412 passed, 3 xfailed | 22 | s |
+| build-primitives | `make primitives`: 10 cells (5 square, 3 octagonal, 2 over the shield) | 5 | s |
+| build-vco | `make vco`: not drawn yet | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex of 10 cells, lock, spec with the model bench at 3 corners, and the fault shield_slots_filled (a patched copy rebuilt and the shield check run: 6 s of the 16) | 16 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 1 | s |
+| total | | 56 | s |
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -49,9 +65,9 @@ keep the plan's estimate and say so.
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
 | build and tests | - | 4 min | 13 s (install, test, builds) | measured, this page |
-| primitives sign-off (<= 12 cells) | 5 cells now | 5 min | 7 s for 5 cells with the model bench (issue 3); about 4.5 s for one cell before it | measured, this page |
+| primitives sign-off (<= 12 cells) | 10 cells now | 5 min | 16 s for 10 cells with the model bench and the shield fault (issue 4); 7 s for 5 cells (issue 3) | measured, this page |
 | vco DRC, LVS, pex | - | 3 min | - | not built yet |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
-| faults with rebuilds | 6 + 3 | 5 min | - | not built yet |
-| total | | about 37 min of the 60 | 28 s (after issue 3) | |
+| faults with rebuilds | 6 + 3 | 5 min | 6 s for shield_slots_filled on the primitives | the VCO's faults not built yet |
+| total | | about 37 min of the 60 | 56 s (after issue 4) | |

@@ -9,9 +9,10 @@ from pathlib import Path
 
 from chitank import tech
 from chitank.primitives import ParameterError
+from chitank.primitives.mim import MimCap
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 
-PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral)}
+PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap)}
 TOP_KEYS = {"kit", "cell"}
 
 

@@ -1,6 +1,8 @@
 """chitank.primitives.mos: the kit's devices and bins, refusals, the drawn
 fingers, strap, dummies and ring, and what Magic extracts from the built cell."""
 import re
+import shutil
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -10,6 +12,7 @@ from chitank.build import build_cell, run_magic
 from chitank.cells import load
 from chitank.primitives import ParameterError
 from chitank.primitives.mos import TYPES, Mos, model_bins, model_name, models_fet_path, mos_rules
+from spicerun import run_ngspice
 
 GRID_NM = 5
 STEP_UM = 0.005
@@ -374,3 +377,57 @@ def test_magic_extracts_fingers_and_dummies(tmp_path, cfg):
     odd = (mos.nf * mos.m) % 2 == 1 and mos.dummies > 0
     assert sum(d[1] == ("D", "S") for d in dummies) == (1 if odd else 0)
     assert all(d[1] in (("S", "S"), ("D", "S")) for d in dummies)
+
+
+# ---------------------------------------------------------------- ngspice's bin choice
+
+def _showmod_bins(out, inst):
+    """(lmin, lmax, wmin, wmax) in um that ngspice's showmod printed for an instance."""
+    m = re.search(r"model\s+" + re.escape(inst) + r":\S+\s*\n(.*?)(?=^\s*model\s|\Z)", out, re.M | re.S)
+    assert m, out
+    vals = dict(line.split() for line in m.group(1).splitlines() if len(line.split()) == 2)
+    return tuple(round(float(vals[k]) * 1e6, 6) for k in ("lmin", "lmax", "wmin", "wmax"))
+
+
+def _deck(tmp_path, name, body):
+    deck = tmp_path / name
+    lib = tech.pdk_root() / tech.PDK_VARIANT / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck.write_text(f"* {name}\n.lib {lib} tt\nvd d 0 1.8\nvg g 0 1.8\n{body}.end\n")
+    return deck
+
+
+def test_ngspice_bins(tmp_path):
+    """ngspice on the kit's models: a size on a bin edge finds a model, and the
+    bin follows the instance's W, not W / nf."""
+    n, p = EXPECTED_MODELS["nfet"], EXPECTED_MODELS["pfet_lvt"]
+    body = (f"X1 d g 0 0 {n} W=5 L=0.15 nf=1\n"
+            f"X2 d g 0 0 {n} W=7 L=0.18 nf=1\n"
+            f"X3 d g 0 0 {n} W=20 L=0.15 nf=4\n"
+            f"X4 d 0 d d {p} W=0.42 L=0.35 nf=1\n"
+            ".control\nop\n"
+            + "".join(f"showmod m.{k}.m{n} : lmin lmax wmin wmax\n" for k in ("x1", "x2", "x3")) +
+            f"showmod m.x4.m{p} : lmin lmax wmin wmax\n"
+            ".endc\n")
+    out = run_ngspice(_deck(tmp_path, "bins.sp", body))
+    nbins = set(model_bins(n))
+    assert any(b[3] == 5 for b in nbins) and any(b[3] == 7 and b[1] == 0.18 for b in nbins)  # edges
+    got = {k: _showmod_bins(out, k) for k in ("x1", "x2", "x3")}
+    assert all(b in nbins for b in got.values())
+    for k, (w, l_) in {"x1": (5, 0.15), "x2": (7, 0.18)}.items():
+        l0, l1, w0, w1 = got[k]
+        assert l0 <= l_ <= l1 and w0 <= w <= w1
+    l0, l1, w0, w1 = got["x3"]
+    assert w0 <= 20 <= w1 and not (w0 <= 5 <= w1)  # binned on W = 20, not on the finger's 5
+    assert _showmod_bins(out, "x4") in set(model_bins(p))
+
+
+def test_ngspice_finds_no_model_past_the_bins(tmp_path):
+    n = EXPECTED_MODELS["nfet"]
+    l_max = max(b[1] for b in model_bins(n))
+    deck = _deck(tmp_path, "nobin.sp", f"X1 d g 0 0 {n} W=1 L={l_max + STEP_UM:g} nf=1\n.control\nop\n.endc\n")
+    exe = shutil.which("ngspice")
+    assert exe, "ngspice is not on PATH: the check cannot run"
+    run = subprocess.run([exe, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "could not find a valid modelname" in run.stdout + run.stderr
+    with pytest.raises(ParameterError, match="no bin"):
+        Mos("nfet", 1, round(l_max + STEP_UM, 3))

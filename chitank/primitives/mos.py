@@ -52,15 +52,17 @@ transistor width, poly.1a gate length, poly.1b for the lvt pfet) and outside
 the model's bins, read by command from the kit's model file
 (libs.tech/combined/continuous/models_fet.spice, the model's .subckt and its
 .model cards with lmin, lmax, wmin, wmax). A size is in a bin when
-lmin <= L <= lmax and wmin <= W <= wmax: ngspice on the kit's models takes
-W 5 L 0.15 um into the bin whose wmax is 5 um and W 7 L 0.18 um into the one
-whose wmax is 7 um and lmax 0.18 um, and finds no model for L 20.205 um.
+lmin <= L <= lmax and wmin <= W <= wmax, both ends held: ngspice on the
+kit's models finds a model for sizes on bin edges (W 5 um at L 0.15 um, W 7 um
+at L 0.18 um) and none for L 5 nm past the last lmax (the tests
+test_ngspice_bins and test_ngspice_finds_no_model_past_the_bins run it).
 
 Schematic: ngspice picks a bin by the instance's W, not by W / nf (W 20 nf 4
-L 0.15 um takes the bin 7 to 1010 um, while each drawn finger of 5 um, as
-Magic extracts it, is in the bin 3 to 5 um). So the schematic gives the
-finger's W with nf=1 and the fingers of all copies as m, which simulates the
-bin that the layout's fingers have; signoff's LVS multiplies by m alone.
+L 0.15 um takes a bin that holds 20 um and not 5 um, while each drawn finger
+of 5 um, as Magic extracts it, is in a bin that holds 5 um; test_ngspice_bins
+runs it). So the schematic gives the finger's W with nf=1 and the fingers of
+all copies as m, which simulates the bin that the layout's fingers have;
+signoff's LVS multiplies by m alone.
 """
 import math
 import re

@@ -273,3 +273,15 @@ def test_capacitance_area_and_perimeter_against_ngspice(tmp_path):
     c_lin = lin_mim_c_f(CELL.w_um, CELL.l_um)
     c_sim = ngspice_c_f(CELL, tmp_path)
     assert c_sim == pytest.approx(c_lin, rel=0.02), (c_sim, c_lin)
+
+
+def test_contact_narrower_than_its_rule_refused(monkeypatch):
+    """With a contact rule wider than the mimcap minus its enclosures, the cap
+    is refused with the contact's rule (the kit's own values never reach it)."""
+    r = dict(mimrules.rules())
+    wmin = r["mim_width_um"]
+    r["mimcc_width_um"] = round(wmin - 2 * r["mim_mimcc_enclosure_um"] + grid_um(), 6)
+    monkeypatch.setattr(mimrules, "rules", lambda: r)
+    with pytest.raises(ParameterError, match=r"via3\.1 \+ 2 \* via3\.4"):
+        MimCap(wmin, 20)
+    MimCap(round(wmin + grid_um(), 6), 20)

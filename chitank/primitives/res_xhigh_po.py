@@ -8,8 +8,9 @@ subcircuit: the two ends, then the substrate under it (the kit's Magic
 technology file, section extract: "device rsubcircuit ... uhrpoly xpc
 nwell,pwell,space/w"), named for its width when the width is one of the kit's
 (sky130_fd_pr__res_xhigh_po_0p35 and so on), with one parameter l: the body's
-length plus the length that the device line adds ("l=l+0.16"), which is where
-the resistor marker ends, at the edge of the contact cut.
+length plus the length X that the device line adds ("l=l+X"): the resistor
+marker that the gdsii style draws (POLYRES) runs on into each contact up to
+the contact cut.
 
 The kit's models define the resistor for a few widths only: the subcircuits
 sky130_fd_pr__res_xhigh_po_<w> of the kit's resistor model file, each an
@@ -23,9 +24,9 @@ Geometry (origin at the body's lower left corner; all on the 5 nm grid):
 - the body's length is at least the uhrpoly width rule (P+ poly.1a), which
   Magic checks in every direction: l is at least that rule plus the length
   that Magic adds;
-- contacts, xpc: w wide, below and above the body, each as long as the
-  contact's extension rule asks (licon.1c + li.5) and its area rule
-  (licon.1c) allows;
+- contacts, xpc: w wide, below and above the body, each the longer of what
+  the contact's extension rule (licon.1c + li.5) and its area rule
+  (licon.1c) ask, on the grid;
 - ports: R1 on li over the lower contact, R2 over the upper one.
 
 The substrate under the body is the device's third terminal; the cell has no

@@ -29,33 +29,22 @@ LI = "locali"
 MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 XHIGH_PO_DEVICE = "sky130_fd_pr__res_xhigh_po"
 
-# (key, drc keyword, layer types as the rule writes them, rule name in the message)
+# (key, drc keyword, rule name in the message, a type of the first list, a type
+# of the second list): read by chitank.tech.drc_rules
 _RULES = (
-    ("mim_width_um", "width", ("*mimcap",), "capm.1"),
-    ("mim_space_um", "spacing", ("*mimcap", "*mimcap"), "capm.2a"),
-    ("met3_mim_enclosure_um", "surround", ("*mimcap", "*metal3/m3"), "capm.3"),
-    ("mim_mimcc_enclosure_um", "surround", ("*mimcc", "*mimcap"), "capm.4 - via3.4"),
-    ("mim_unrelated_met3_space_um", "spacing", ("*metal3", "*mimcap"), "capm.11"),
-    ("mimcc_width_um", "width", ("mimcc/c1",), "via3.1 + 2 * via3.4"),
-    ("met4_mimcc_enclosure_um", "surround", ("mimcc/m4", "*m4"), "met4.3 - via3.4"),
-    ("uhrpoly_width_um", "width", ("uhrpoly",), "P+ poly.1a"),
-    ("precision_res_space_um", "spacing", ("xhrpoly,uhrpoly,xpc", "xhrpoly,uhrpoly,xpc"), "poly.2"),
-    ("xpc_width_um", "width", ("xpc/li",), "licon.1b + 2 * li.5"),
-    ("xpc_extend_um", "extend", ("xpc/a", "xhrpoly,uhrpoly"), "licon.1c + li.5"),
+    ("mim_width_um", "width", "capm.1", "*mimcap", None),
+    ("mim_space_um", "spacing", "capm.2a", "*mimcap", "*mimcap"),
+    ("met3_mim_enclosure_um", "surround", "capm.3", "*mimcap", "*metal3/m3"),
+    ("mim_mimcc_enclosure_um", "surround", "capm.4 - via3.4", "*mimcc", "*mimcap"),
+    ("mim_unrelated_met3_space_um", "spacing", "capm.11", "*metal3", "*mimcap"),
+    ("mimcc_width_um", "width", "via3.1 + 2 * via3.4", "mimcc/c1", None),
+    ("met4_mimcc_enclosure_um", "surround", "met4.3 - via3.4", "mimcc/m4", "*m4"),
+    ("uhrpoly_width_um", "width", "P+ poly.1a", "uhrpoly", None),
+    ("precision_res_space_um", "spacing", "poly.2", "uhrpoly", "uhrpoly"),
+    ("xpc_width_um", "width", "licon.1b + 2 * li.5", "xpc/li", None),
+    ("xpc_extend_um", "extend", "licon.1c + li.5", "xpc/a", "uhrpoly"),
+    ("xpc_area_um2", "area", "licon.1c", "xpc/li", None),
 )
-# area rules: (key, layer types, rule name); value in um^2
-_AREA_RULES = (
-    ("xpc_area_um2", ("xpc/li",), "licon.1c"),
-)
-
-
-def _section(text, start_re, end_re=r"^end\b"):
-    m = re.search(start_re, text, re.M)
-    if not m:
-        raise tech.KitError(f"no section matching {start_re!r} in the Magic technology file")
-    rest = text[m.end():]
-    e = re.search(end_re, rest, re.M)
-    return rest[: e.start()] if e else rest
 
 
 def _tech_text(tech_path=None):
@@ -63,55 +52,16 @@ def _tech_text(tech_path=None):
     return path.read_text(errors="replace")
 
 
-def _um_per_unit(text):
-    """um per drc unit: lambda (the gdsii style's scalefactor in nanometers)
-    over the drc section's scalefactor."""
-    drc = _section(text, r"^drc\s*$")
-    sf = re.search(r"^\s*scalefactor\s+(\d+)", drc, re.M)
-    gds = _section(_section(text, r"^cifoutput\s*$"), r"^\s*style gdsii\s*$", r"^\s*style\s")
-    lam = re.search(r"^\s*scalefactor\s+(\d+)\s+nanometers", gds, re.M)
-    if not sf or not lam:
-        raise tech.KitError("no scalefactor in the drc section or the gdsii output style")
-    return int(lam.group(1)) / int(sf.group(1)) / 1000.0
-
-
-def _drc_rule(lines, word, types, rule):
-    """The first number after the layer types of the drc rule with this
-    keyword, these types and this rule name; a missing rule is an error."""
-    for line in lines:
-        head, _q, msg = line.partition('"')
-        tokens = head.split()
-        if (len(tokens) > len(types) + 1 and tokens[0] == word
-                and tuple(tokens[1:1 + len(types)]) == types and f"({rule})" in msg):
-            return [int(t) for t in tokens[1 + len(types):] if t.isdigit()]
-    raise tech.KitError(f"rule {rule} ({word} {' '.join(types)}) not found in the "
-                        "Magic technology file's drc section")
-
-
 @lru_cache(maxsize=None)
 def rules(tech_path=None):
     """The rule values, keyed by name: distances in um, areas in um^2."""
-    text = _tech_text(tech_path)
-    um = _um_per_unit(text)
-    lines = _section(text, r"^drc\s*$").replace("\\\n", " ").splitlines()
-    out = {}
-    for key, word, types, rule in _RULES:
-        nums = _drc_rule(lines, word, types, rule)
-        if not nums:
-            raise tech.KitError(f"rule {rule} ({word}) has no value in the Magic technology file")
-        out[key] = round(nums[0] * um, 6)
-    for key, types, rule in _AREA_RULES:
-        nums = _drc_rule(lines, "area", types, rule)
-        if not nums:
-            raise tech.KitError(f"rule {rule} (area) has no value in the Magic technology file")
-        out[key] = round(nums[0] * um * um, 9)
-    return out
+    return tech.drc_rules(_RULES, tech_path)
 
 
 def _extract_devices(text):
     """Each "device" line of the extract section's default variant (the
     ngspice style's "()"), continuation lines joined."""
-    ext = _section(text, r"^extract\s*$")
+    ext = tech._section(text, r"^extract\s*$")
     out, current = [], "*"
     for ln in ext.replace("\\\n", " ").splitlines():
         s = ln.strip()

@@ -9,7 +9,8 @@ from chitank import tech
 from chitank.build import build_cell
 from chitank.magic import Tcl
 from chitank.primitives import ParameterError
-from chitank.primitives.guard_ring import (GAP_SQUARES, GuardRing, default_width_um, read_drc_rules,
+from chitank.tech import drc_rules as read_drc_rules
+from chitank.primitives.guard_ring import (GAP_SQUARES, GuardRing, default_width_um,
                                            ring_rules)
 
 GRID_NM = 5

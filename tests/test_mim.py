@@ -47,9 +47,9 @@ def test_rule_reader_on_a_made_up_tech_file(tmp_path):
             " spacing *mimcap *mimcap 900 touching_ok \"MiM cap spacing < %d (capm.2a)\"\nend\n")
     path = tmp_path / "made_up.tech"
     path.write_text(text)
-    lines = mimrules._section(text, r"^drc\s*$").splitlines()
-    assert mimrules._drc_rule(lines, "width", ("*mimcap",), "capm.1") == [2500]
-    assert mimrules._um_per_unit(text) == pytest.approx(0.001)
+    got = tech.drc_rules((("w", "width", "capm.1", "*mimcap", None),
+                          ("s", "spacing", "capm.2a", "*mimcap", "*mimcap")), str(path))
+    assert got == {"w": pytest.approx(2.5), "s": pytest.approx(0.9)}
     with pytest.raises(tech.KitError, match="capm.3"):
         mimrules.rules(str(path))
 

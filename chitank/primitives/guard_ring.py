@@ -30,11 +30,10 @@ the ring w wide outside it):
 Rule values are read by command from the kit's Magic technology file, drc
 section, each by the rule name that its message gives (the SkyWater SKY130 PDK
 documentation, section "Periphery Rules", tables diff/tap, licon, li, mcon,
-met1); read_drc_rules() is the reader that chitank.primitives.mos uses too.
+met1); tech.drc_rules() is the reader that chitank.primitives.mos uses too.
 """
 import re
 from functools import lru_cache
-from pathlib import Path
 
 from chitank import tech
 from chitank.magic import Tcl
@@ -64,65 +63,6 @@ def _nm(x_um):
 
 # ------------------------------------------------------------------ kit rules
 
-def _drc_lines(tech_path):
-    """(keyword, tokens, message) of every rule line of the drc section, the
-    continuation lines joined, and the drc unit in um."""
-    path = Path(tech_path) if tech_path else tech.magic_tech_path()
-    text = path.read_text(errors="replace")
-    drc = tech._section(text, r"^drc\s*$")
-    sf = re.search(r"^\s*scalefactor\s+(\d+)", drc, re.M)
-    gds = tech._section(text, r"^style gdsii\s*$", r"^style\s")
-    lam = re.search(r"^\s*scalefactor\s+(\d+)\s+nanometers", gds, re.M)
-    if not sf or not lam:
-        raise tech.KitError("the drc section or the gdsii output style has no scalefactor")
-    um_per_unit = int(lam.group(1)) / int(sf.group(1)) / 1000.0
-    out = []
-    for line in drc.replace("\\\n", " ").splitlines():
-        m = re.match(r'^\s*(\w+)\s+(.*?)\s*"(.*)"\s*$', line)
-        if m:
-            out.append((m.group(1), m.group(2).split(), m.group(3)))
-    return out, um_per_unit
-
-
-# value position after the keyword: width TYPES VALUE; area TYPES AREA WIDTH;
-# spacing/surround/overhang/edge4way/extend TYPES TYPES VALUE ...
-_VALUE_AT = {"width": 1, "area": 1, "spacing": 2, "surround": 2, "overhang": 2,
-             "edge4way": 2, "extend": 2}
-
-
-def read_drc_rules(table, tech_path=None):
-    """{key: value in um (um2 for an area rule)} for each (key, keyword, rule,
-    first, second) of table: the first drc line of that keyword whose message
-    ends in "(rule)", whose first type list names the type first and second
-    type list the type second (None: any). A rule that is not found, or found
-    with two different values, is refused with KitError."""
-    lines, um_per_unit = _drc_lines(tech_path)
-    out = {}
-    for key, word, rule, first, second in table:
-        values = set()
-        for kw, toks, msg in lines:
-            if kw != word or not msg.endswith(f"({rule})"):
-                continue
-            if first is not None and first not in toks[0].split(","):
-                continue
-            if second is not None and (len(toks) < 2 or second not in toks[1].split(",")):
-                continue
-            try:
-                values.add(int(toks[_VALUE_AT[word]]))
-            except (IndexError, ValueError):
-                raise tech.KitError(f"rule {rule} ({word}): unreadable line {' '.join(toks)!r}") from None
-        if not values:
-            raise tech.KitError(f"rule {rule} ({word} {first or '*'} {second or ''}) not found "
-                                "in the Magic technology file")
-        if len(values) > 1:
-            raise tech.KitError(f"rule {rule} ({word} {first or '*'}) has values {sorted(values)} "
-                                "in the Magic technology file")
-        v = values.pop()
-        scale = um_per_unit ** 2 if word == "area" else um_per_unit
-        out[key] = round(v * scale, 9)
-    return out
-
-
 # (key, drc keyword, rule name, type in the first list, type in the second list)
 RING_RULES = (
     ("tap_width_um", "width", "diff/tap.1", "*psd", None),
@@ -147,7 +87,7 @@ RING_RULES = (
 @lru_cache(maxsize=None)
 def ring_rules(tech_path=None):
     """The ring's rule values in um, from the kit's Magic technology file."""
-    out = read_drc_rules(RING_RULES, tech_path)
+    out = tech.drc_rules(RING_RULES, tech_path)
     out["grid_um"] = tech.rules(tech_path)["grid_um"]
     return out
 

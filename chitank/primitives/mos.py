@@ -72,8 +72,7 @@ from pathlib import Path
 from chitank import tech
 from chitank.magic import Tcl
 from chitank.primitives import ParameterError, name_part, number
-from chitank.primitives.guard_ring import (LOCALI, METAL1, VIALI, GuardRing, read_drc_rules,
-                                           ring_rules)
+from chitank.primitives.guard_ring import (LOCALI, METAL1, VIALI, GuardRing, ring_rules)
 
 POLY = "poly"
 POLYCONT = "polycont"
@@ -120,7 +119,7 @@ def mos_rules(tech_path=None):
     """The transistor's rule values in um (and the ring's), from the kit's
     Magic technology file."""
     out = dict(ring_rules(tech_path))
-    out.update(read_drc_rules(MOS_RULES, tech_path))
+    out.update(tech.drc_rules(MOS_RULES, tech_path))
     return out
 
 

@@ -10,11 +10,12 @@ from pathlib import Path
 from chitank import tech
 from chitank.primitives import ParameterError
 from chitank.primitives.mim import MimCap
+from chitank.primitives.mim_bank import MimBank
 from chitank.primitives.mos import Mos
 from chitank.primitives.res_xhigh_po import ResXhighPo
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 
-PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos)}
+PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos, MimBank)}
 TOP_KEYS = {"kit", "cell"}
 
 

@@ -19,7 +19,8 @@ SIZES = dict(w=10.8, l=10.8, switch_w=5, switch_nf=12, res_l=6.8)
 CONFIGS = [dict(bits=1, **SIZES), dict(bits=3, **SIZES),
            dict(bits=4, w=7.9, l=7.9, switch_w=5, switch_nf=8, res_l=6.8),
            dict(bits=2, w=4, l=6, switch_w=1, switch_nf=3, res_l=12, switch_l=0.18),
-           dict(bits=2, w=10.8, l=10.8, switch_w=7, switch_nf=8, res_l=3.5, switch_l=0.18)]
+           dict(bits=2, w=10.8, l=10.8, switch_w=7, switch_nf=8, res_l=7.88, switch_l=0.18),
+           dict(bits=4, w=10.8, l=10.8, switch_w=5, switch_nf=20, res_l=20)]
 
 
 def nm(x_um):
@@ -89,6 +90,18 @@ def test_switch_past_the_models_bins_refused():
     l_max = max(b[1] for b in model_bins("sky130_fd_pr__nfet_01v8"))
     with pytest.raises(ParameterError, match="no bin"):
         MimBank(3, **dict(SIZES, switch_l=round(l_max + 0.005, 3)))
+
+
+def test_resistor_too_short_for_the_switch_refused_with_the_least_length():
+    """A 7 um finger needs a longer band than a 3.5 um resistor spans; the
+    refusal names the least res_l, which is taken and one grid step less is not."""
+    params = dict(bits=2, w=10.8, l=10.8, switch_w=7, switch_nf=8, switch_l=0.18)
+    with pytest.raises(ParameterError, match="res_l must be at least") as err:
+        MimBank(res_l=3.5, **params)
+    least = float(re.search(r"at least ([0-9.]+) um", str(err.value)).group(1))
+    MimBank(res_l=least, **params)
+    with pytest.raises(ParameterError, match="res_l must be at least"):
+        MimBank(res_l=round(least - 0.005, 3), **params)
 
 
 def test_cells_file_refuses_a_bank_of_five_bits(tmp_path):

@@ -49,9 +49,12 @@ corner; one column per unit, left to right):
 - R_x: its lower end on li to the ring's bottom side (VSS), its upper end
   (mcon, metal1) on x: a metal1 strip down to the transistor's drain bus;
   R_y: its upper end on li to the ring's top side (VSS), its lower end on y:
-  a metal1 strip up to the transistor's source bus. The switch sits in the
-  middle of the band, so that the two strips are of one length: x and y are
-  mirror images about the band's middle but for the bit lines;
+  a metal1 strip up to the transistor's source bus. The two resistors share
+  one span (their resistor marker one rectangle, urpm.1a), and the switch
+  sits where the two strips are of one length: x and y are mirror images
+  about the band's middle but for the bit lines. A resistor too short to
+  reach from below the source bus to above the drain bus and the bit lines is
+  refused with the least res_l that does;
 - x leaves the band by via1 and via2 on R_x's upper contact and a metal3 tab
   up to the bottom plate of the unit's MIM_P, in the row above the ring; y by
   the same on R_y's lower contact, down to MIM_N in the row below the ring.
@@ -60,9 +63,10 @@ corner; one column per unit, left to right):
   capm.3 and the spacing to unrelated metal3 capm.11);
 - P: one metal4 sheet over the whole row of MIM_P top plates (the MIMs'
   metal4, joined); N: the same over the MIM_N row. Both sheets are the ports;
-- B lines: one metal2 line per bit across the band above the switches, port
-  B<k> at its left end outside the ring; each switch's gate pad rises on a
-  metal1 stub to its bit's line and a via1;
+- B lines: one metal2 line per bit across the band just above the switches
+  (lower, over the drain buses, where x's metal2 asks), port B<k> at its left
+  end outside the ring; each switch's gate pad rises on a metal1 stub to its
+  bit's line and a via1;
 - the bits' units are placed so that each bit's centroid is the bank's
   middle: column c (1-based) holds bit bits - 1 - (trailing zeros of c), for
   3 bits 2 1 2 0 2 1 2.
@@ -173,6 +177,7 @@ class MimBank:
         if res_w is None:
             res_w = min(kit_widths_um())
         self.res = ResXhighPo(res_w, res_l)
+        self.layout_nm()  # refuses a resistor too short for the band
 
     # ------------------------------------------------------------ names
 
@@ -275,23 +280,28 @@ class MimBank:
         ry_x = [x + rw + s_rr for x in rx_x]
         inner_w = ry_x[-1] + rw + s_rd
 
-        # band height: the resistors' span, more when the switch, its lines and the stacks ask
-        mos_h = my1 - my0
+        # band height: the two resistors side by side over one span (their RPM one rectangle, urpm.1a),
+        # R_x's upper end (x) above the switch's drain bus and its bit lines, R_y's lower end (y)
+        # below its source bus
         lines_h = self.bits * line_pitch
         inner_h = lres + 2 * s_rd
-        while True:
-            ym = (inner_h - mos_h) // 2 // g * g - my0      # the transistor in the band's middle
-            yr0 = s_rd                  # R_y's lower end; R_x's upper end is yr1
-            yr1 = inner_h - s_rd
-            a = yr1 - lc                                     # R_x's upper contact
-            x_m2_bottom = a + lc - v1b - e1m2
-            line0 = ym + my1 + m2s
-            top_line = line0 + lines_h - m2s
-            # the strips reach past the mcon rows by met1.5: x from the drain bus up, y from the source bus down
-            strips_ok = (ym + dbus[1] <= yr1 - mcb - m15) and (ym + sbus[3] >= yr0 + mcb + m15)
-            if top_line + m2s <= x_m2_bottom and ym + my0 >= cl and strips_ok:
-                break
-            inner_h += 10 * g
+        yr0, yr1 = s_rd, s_rd + lres
+        top_line_max = yr1 - v1b - e1m2 - m2s           # the last line's top, under x's metal2
+        lo = max(yr0 + mcb + m15 - sbus[3], cl - my0)    # y's strip reaches past its mcon row (met1.5)
+        hi = min(yr1 - mcb - m15 - dbus[1],              # and x's
+                 top_line_max - (lines_h - m2s) - gpad[1])  # the lines no lower than the gate pad
+        if lo > hi:
+            need_nm = lres + lo - hi + _nm(self.res.dl_um()) - 2 * lc
+            need_um = -(-need_nm // g) * g / 1000.0
+            raise ParameterError(
+                f"res_l = {self.res.l_um:g} um draws resistors too short to reach from below the "
+                f"switch's source bus to above its drain bus and {self.bits} bit line(s): res_l must be "
+                f"at least {need_um:g} um for this switch")
+        # the switch where x's and y's strips are of one length, if the bounds allow it
+        ym_sym = (yr0 + yr1 - dbus[1] - sbus[3]) // 2 // g * g
+        ym = min(max(ym_sym, lo), hi)
+        # the bit lines just above the switch, lower (over its drain bus) where x's metal2 asks
+        line0 = max(min(ym + my1 + m2s, top_line_max - (lines_h - m2s)), ym + gpad[1])
         ring = GuardRing("p", inner_w / 1000.0, inner_h / 1000.0, port="VSS", x0=0.0, y0=0.0)
         rwid = _nm(ring.w_um)
 
@@ -304,8 +314,7 @@ class MimBank:
             for layer, b, role in mos.shapes_nm():
                 shapes.append((layer, (b[0] + xm, b[1] + ym, b[2] + xm, b[3] + ym), f"{tag} switch {role}"))
             # resistors
-            # R_x up to yr1, R_y up from yr0: when the band is taller than a resistor, their VSS ends'
-            # li runs on to the ring
+            # R_x and R_y side by side from yr0 to yr1; their VSS ends on li to the ring
             for side, xr, y_low in (("x", rx_x[c], yr1 - lres), ("y", ry_x[c], yr0)):
                 for layer, x1, y1, x2, y2 in self.res.boxes(xr / 1000.0, (y_low + lc) / 1000.0):
                     box = (_nm(x1), _nm(y1), _nm(x2), _nm(y2))

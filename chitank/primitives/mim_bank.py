@@ -13,7 +13,17 @@ of the same MIMs, the same switch and the same resistors and the bits match
 one another; the switch's W and the MIM area of a bit scale with its weight.
 Each unit's on capacitance is the two MIMs in series (half a MIM); its off
 capacitance is the MIMs in series with the switch's drain and source
-capacitance to VSS.
+capacitance to VSS and its drain-to-source capacitance.
+
+Sizing: with Con about half a MIM and the switch's capacitance Cs in series,
+Con / Coff - 1 is about Con / Cs, and the on Q about 1 / (omega Ron Con); so
+(Con / Coff - 1) x Q_on is about 1 / (omega Ron Cs), the switch's own figure,
+which neither its width nor the MIM's size moves much. For the nfet_01v8 of
+chitank.primitives.mos at zero junction bias, as Magic extracts it, the
+product of the least Q (at ss) and the least ratio less one (at ff) is 71 to
+78 on the 10.8 um units and 60 to 74 on the 7.9 um ones (the bank bench on the
+test cells, three sizings of the switch from 4 to 20 fingers of 5 um): a bank
+Q of 40 and a capacitance ratio of 4 (a product of 120) do not hold together.
 
 DC paths of x and y: each inner node has an xhigh_po resistor to VSS (res_l
 long, res_w wide; the kit's narrowest width by default), in both states:
@@ -28,15 +38,18 @@ long, res_w wide; the kit's narrowest width by default), in both states:
   0 V on its negative half, so a large swing can forward-bias the drain
   junction for part of the cycle. The bank is sized for zero bias, where Coff
   is largest;
-- the resistors load the tank: in the off state each node's resistor R is in
-  parallel with the node's capacitance to VSS, Cx (the switch's junctions and
-  overlaps, the MIM's bottom plate), and the unit's Q from that loss alone is
-  about omega R Cx (1 + Cx / Cmim); in the on state they sit across Cx in
-  parallel with Ron / 2 (a few ohm) and cost nothing measurable. R of some
-  tens of kohm: the test cells take l = 6.8 um at 0.35 um, about 50 kohm by
-  the kit's sheet and head resistance at tt (tests/test_res_xhigh_po.py
-  computes it). The bank bench measures the whole Q at every code and corner;
-  the figures with and without the resistors are in the issue's report.
+- the resistors load the tank: in the off state each node's resistor is in
+  parallel with the node's capacitance to VSS (the switch's junctions and
+  overlaps, the MIM's bottom plate); in the on state they sit across that
+  capacitance in parallel with Ron / 2, a few ohm, and cost nothing
+  measurable. R of some tens of kohm: the test cells take l = 6.8 um at
+  0.35 um, about 50 kohm by the kit's sheet and head resistance at tt
+  (tests/test_res_xhigh_po.py computes that formula). On the one-bit test
+  cell as extracted (20 fingers of 5 um, 10.8 um MIMs; signoff run of
+  signoff/primitives.toml at commit 88bce09) the bank bench gives an off Q of
+  120 at tt and 102 at ff, and 642 and 898 with the two resistors taken out
+  of the netlist: the resistors alone would hold the off Q to about 147 at tt
+  and 115 at ff, where R is lowest; the on Q is 69.2 with and without them.
 
 Layout (nm on the 5 nm grid; origin at the guard ring's inner bottom left
 corner; one column per unit, left to right):

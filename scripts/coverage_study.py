@@ -6,15 +6,23 @@ docs/tank.md holds them as printed.
 
 Inputs are of three kinds, each row says which: the model's (chitank.inductor on
 the chosen spiral's geometry function; the shield's coverage as the shield check
-measured it on the built 250 um shield), the kit's (the MIM's capacitance per
-area at each capacitance corner, read by command), and stated assumptions
-(devices, loads, routing, the varactor until it is built, the bank unit's off
-capacitance until the bank bench measures it).
+measured it on the built 250 um shield), the bank's as measured (the one-bit
+unit's differential C with its switch on and off at each corner, read from the
+bank1 bench's logs of a sign-off run, the folder given as the argument), and
+stated assumptions (devices, loads, routing, the varactor until it is built).
+The MIM's capacitance per area at each corner (the kit's, read by command) is
+printed beside them.
 
-    build/venv/bin/python scripts/coverage_study.py
+A bank is the measured unit scaled by a factor (its MIM area and its switch
+width together, so that its on and off C scale alike) in 2^bits - 1 copies.
+For the chosen bank it then finds the least on/off ratio of a unit at which the
+coverage still holds: the ratio the coverage needs (the bank benches' row).
+
+    build/venv/bin/python scripts/coverage_study.py build/signoff/primitives/spec/bank1
 """
 import re
 import sys
+from pathlib import Path
 from functools import lru_cache
 
 from chitank import stack
@@ -35,7 +43,7 @@ C_LOADS_FF = 25.0                # 50 fF on each output (the benches' load), dif
 C_ROUTING_FF = 20.0
 C_VAR_MIN_FF, C_VAR_MAX_FF = 150.0, 300.0   # varactor pair over VTUNE 0 to 1.8 V, until built
 VAR_FACTOR = {"tt": 1.0, "ss": 1.10, "ff": 0.90}
-OFF_RATIO = 0.25                 # a unit's off capacitance over its on capacitance, until measured
+UNIT = {}                        # {corner: (c_on_ff, c_off_ff)} of the bank1 bench, filled by main()
 
 
 @lru_cache(maxsize=None)
@@ -62,27 +70,45 @@ def c_spiral_diff_ff(m):
     return (m.cox_f + m.cox_shield_f) / 4 * 1e15 + m.cs_f * 1e15
 
 
-def tanks(bits, c_on_nom_ff, c_pad_ff):
-    """{(corner, L factor): Tank} for a bank of bits with unit c_on (nominal MIM) and a
-    fixed MIM pad c_pad (also scaled by the MIM's corner)."""
+def read_unit(bank1_dir):
+    """{corner: (c_on_ff, c_off_ff)} from the bank1 bench's command.log of each corner."""
+    out = {}
+    for corner, _capc in CORNERS:
+        log = Path(bank1_dir) / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"no bank1 log for corner {corner}: {log}")
+        figs = dict(re.findall(r"^(\w+) = ([-+\d.eE]+)\s*$", log.read_text(), re.M))
+        try:
+            out[corner] = (float(figs["c_code1_ff"]), float(figs["c_code0_ff"]))
+        except KeyError as e:
+            raise SystemExit(f"{log}: no {e.args[0]}") from None
+    return out
+
+
+def tanks(bits, scale, c_pad_ff, ratio=None):
+    """{(corner, L factor): Tank} for a bank of bits made of the measured unit scaled
+    by scale, with a fixed MIM pad c_pad (scaled by the MIM's corner). With ratio,
+    each unit's off C is its on C over ratio instead of the measured one."""
     out = {}
     ca_nom = mim_ca_ff_um2("nom")
     for corner, capc in CORNERS:
         m = spiral_model(capc)
         k_mim = mim_ca_ff_um2(capc) / ca_nom
+        c_on, c_off = UNIT[corner]
+        if ratio is not None:
+            c_off = c_on / ratio
         c_fixed = (c_spiral_diff_ff(m) + C_DEVICES_FF * DEVICE_FACTOR[corner] + C_LOADS_FF + C_ROUTING_FF
                    + c_pad_ff * k_mim)
         for lf in (1 - E_L, 1.0, 1 + E_L):
             out[(corner, lf)] = Tank(m.ls_nh * lf, c_fixed, C_VAR_MIN_FF * VAR_FACTOR[corner],
-                                     C_VAR_MAX_FF * VAR_FACTOR[corner], bits, c_on_nom_ff * k_mim,
-                                     OFF_RATIO * c_on_nom_ff * k_mim)
+                                     C_VAR_MAX_FF * VAR_FACTOR[corner], bits, scale * c_on, scale * c_off)
     return out
 
 
-def worst(bits, c_on, c_pad):
+def worst(bits, scale, c_pad, ratio=None):
     """The least of every case's margins and overlaps (Hz); positive covers all."""
     least = float("inf")
-    for t in tanks(bits, c_on, c_pad).values():
+    for t in tanks(bits, scale, c_pad, ratio).values():
         cv = coverage(t.bands_hz(), F_LO_HZ, F_HI_HZ)
         if not cv["ordered"]:
             return -float("inf")
@@ -92,35 +118,53 @@ def worst(bits, c_on, c_pad):
 
 def search(bits):
     best = None
-    for c_on in [x * 5.0 for x in range(4, 81)]:
+    for scale in [x * 0.05 for x in range(6, 41)]:
         for c_pad in [x * 10.0 for x in range(0, 121)]:
-            w = worst(bits, c_on, c_pad)
+            w = worst(bits, scale, c_pad)
             if best is None or w > best[0]:
-                best = (w, c_on, c_pad)
+                best = (w, scale, c_pad)
     return best
 
 
-def main():
+def ratio_needed(bits, scale, c_pad):
+    """The least on/off ratio of a unit (1.5 to 8, in steps of 0.05) at which the
+    chosen bank still covers every case; None when none does."""
+    for r100 in range(150, 801, 5):
+        if worst(bits, scale, c_pad, r100 / 100.0) >= 0:
+            return r100 / 100.0
+    return None
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise SystemExit(__doc__.strip().splitlines()[-1])
+    UNIT.update(read_unit(argv[0]))
     m = spiral_model("nom")
     print(f"spiral {SPIRAL.name}: Ls {m.ls_nh:.4g} nH (Greenhouse, A to B), Q {m.q(2.44e9):.3g} at 2.44 GHz, "
           f"SRF {m.srf_hz() / 1e9:.3g} GHz; differential shunt {c_spiral_diff_ff(m):.4g} fF; "
           f"C for 2.44 GHz {c_for_f_ff(m.ls_nh, 2.44e9):.4g} fF")
-    print(f"MIM ca (fF/um2): " + ", ".join(f"{c} {mim_ca_ff_um2(c):.4g}" for c in ("low", "nom", "high")))
+    print("MIM ca (fF/um2): " + ", ".join(f"{c} {mim_ca_ff_um2(c):.4g}" for c in ("low", "nom", "high")))
+    print("measured unit (bank1), differential C on / off (fF): "
+          + ", ".join(f"{c} {UNIT[c][0]:.4g} / {UNIT[c][1]:.4g} (ratio {UNIT[c][0] / UNIT[c][1]:.3g})"
+                      for c, _ in CORNERS))
     print()
     results = {}
     for bits in (3, 4):
         results[bits] = search(bits)
-        w, c_on, c_pad = results[bits]
-        print(f"bits {bits}: best unit c_on {c_on:g} fF (differential, nominal MIM), fixed MIM pad {c_pad:g} fF, "
-              f"least margin or overlap over all cases {w / 1e6:.1f} MHz ({'covers' if w >= 0 else 'does not cover'})")
+        w, scale, c_pad = results[bits]
+        print(f"bits {bits}: best unit scale {scale:.2f} (unit on C {scale * UNIT['tt'][0]:.4g} fF at tt), "
+              f"fixed MIM pad {c_pad:g} fF, least margin or overlap over all cases {w / 1e6:.1f} MHz "
+              f"({'covers' if w >= 0 else 'does not cover'})")
     chosen = 3 if results[3][0] >= 0 else 4
-    w, c_on, c_pad = results[chosen]
+    w, scale, c_pad = results[chosen]
+    need = ratio_needed(chosen, scale, c_pad)
     print()
-    print(f"## chosen: {chosen} bits, unit {c_on:g} fF, pad {c_pad:g} fF")
+    print(f"## chosen: {chosen} bits, unit scale {scale:.2f}, pad {c_pad:g} fF; "
+          f"ratio the coverage needs: {need if need is not None else 'none found'}")
     print()
     print("| corner | L (nH) | code | band low (GHz) | band high (GHz) | overlap with next code (MHz) |")
     print("|---|---|---|---|---|---|")
-    for (corner, lf), t in tanks(chosen, c_on, c_pad).items():
+    for (corner, lf), t in tanks(chosen, scale, c_pad).items():
         bands = t.bands_hz()
         for k, (lo, hi) in enumerate(bands):
             ov = f"{(bands[k + 1][1] - lo) / 1e6:.1f}" if k + 1 < len(bands) else "-"
@@ -128,7 +172,7 @@ def main():
     print()
     print("| corner | L (nH) | covered | least overlap (MHz) | margin below 2.40 (MHz) | margin above 2.48 (MHz) | fmax/fmin |")
     print("|---|---|---|---|---|---|---|")
-    for (corner, lf), t in tanks(chosen, c_on, c_pad).items():
+    for (corner, lf), t in tanks(chosen, scale, c_pad).items():
         bands = t.bands_hz()
         cv = coverage(bands, F_LO_HZ, F_HI_HZ)
         fr = max(h for _l, h in bands) / min(l for l, _h in bands)
@@ -138,4 +182,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -152,9 +152,11 @@ def main(argv):
     for bits in (3, 4):
         results[bits] = search(bits)
         w, scale, c_pad = results[bits]
+        need_k = ratio_needed(bits, scale, c_pad) if w >= 0 else None
         print(f"bits {bits}: best unit scale {scale:.2f} (unit on C {scale * UNIT['tt'][0]:.4g} fF at tt), "
               f"fixed MIM pad {c_pad:g} fF, least margin or overlap over all cases {w / 1e6:.1f} MHz "
-              f"({'covers' if w >= 0 else 'does not cover'})")
+              f"({'covers' if w >= 0 else 'does not cover'}); ratio the coverage needs: "
+              f"{need_k if need_k is not None else 'none'}")
     chosen = 3 if results[3][0] >= 0 else 4
     w, scale, c_pad = results[chosen]
     need = ratio_needed(chosen, scale, c_pad)

@@ -56,6 +56,25 @@ printed them.
 | signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 1 | s |
 | total | | 56 | s |
 
+### After issue 8 (MOS devices in rings, the MIM bank and its benches)
+
+Run: `bash .ci/run` on a fresh clone of commit d780cfb, empty HOME, 2026-12-25,
+held to 2 cores with `taskset -c 0,1`; exit 0, CI PASS. Step times as `.ci/run`
+printed them.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 10 | s |
+| test | `make test`: 703 passed, 4 xfailed; about 45 s of it are nine ngspice runs that load the kit's whole library (MIM, resistor and MOS bin checks) | 123 | s |
+| build-primitives | `make primitives`: 12 cells (2 square, 3 octagonal and 2 shielded spirals, 2 MOS in rings, 3 MIM banks) | 7 | s |
+| build-vco | `make vco`: not drawn yet | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex of 12 cells, lock, spec (model bench, three bank benches, 3 corners each), the shield fault | 31 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 1 | s |
+| total | | 172 | s |
+
+The primitives' test cells are at the plan's 12 (plan, section 3); the MIM and the
+xhigh_po resistor alone and more spiral sizes are built and extracted by the tests instead.
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -64,10 +83,10 @@ keep the plan's estimate and say so.
 
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
-| build and tests | - | 4 min | 13 s (install, test, builds) | measured, this page |
-| primitives sign-off (<= 12 cells) | 10 cells now | 5 min | 16 s for 10 cells with the model bench and the shield fault (issue 4); 7 s for 5 cells (issue 3) | measured, this page |
+| build and tests | - | 4 min | 140 s (install, test, builds; after issue 8) | measured, this page |
+| primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 31 s for 12 cells with the model and bank benches and the shield fault (issue 8); 16 s for 10 cells (issue 4) | measured, this page |
 | vco DRC, LVS, pex | - | 3 min | - | not built yet |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
 | faults with rebuilds | 6 + 3 | 5 min | 6 s for shield_slots_filled on the primitives | the VCO's faults not built yet |
-| total | | about 37 min of the 60 | 56 s (after issue 4) | |
+| total | | about 37 min of the 60 | 172 s (after issue 8) | |

@@ -6,9 +6,10 @@ docs/tank.md holds them as printed.
 
 Inputs are of three kinds, each row says which: the model's (chitank.inductor on
 the chosen spiral's geometry function; the shield's coverage as the shield check
-measured it on the built 250 um shield), the bank's as measured (the one-bit
-unit's differential C with its switch on and off at each corner, read from the
-bank1 bench's logs of a sign-off run, the folder given as the argument), and
+measured it on the built 250 um shield), the bank's as measured (one unit's
+differential C with its switch on and off at each corner: the 3-bit bank's over
+7, read from the bank3 bench's logs of a sign-off run, the folder given as the
+argument), and
 stated assumptions (devices, loads, routing, the varactor until it is built).
 The MIM's capacitance per area at each corner (the kit's, read by command) is
 printed beside them.
@@ -18,7 +19,7 @@ width together, so that its on and off C scale alike) in 2^bits - 1 copies.
 For the chosen bank it then finds the least on/off ratio of a unit at which the
 coverage still holds: the ratio the coverage needs (the bank benches' row).
 
-    build/venv/bin/python scripts/coverage_study.py build/signoff/primitives/spec/bank1
+    build/venv/bin/python scripts/coverage_study.py build/signoff/primitives/spec/bank3
 """
 import re
 import sys
@@ -43,7 +44,7 @@ C_LOADS_FF = 25.0                # 50 fF on each output (the benches' load), dif
 C_ROUTING_FF = 20.0
 C_VAR_MIN_FF, C_VAR_MAX_FF = 150.0, 300.0   # varactor pair over VTUNE 0 to 1.8 V, until built
 VAR_FACTOR = {"tt": 1.0, "ss": 1.10, "ff": 0.90}
-UNIT = {}                        # {corner: (c_on_ff, c_off_ff)} of the bank1 bench, filled by main()
+UNIT = {}                        # {corner: (c_on_ff, c_off_ff)} of one unit, filled by main()
 
 
 @lru_cache(maxsize=None)
@@ -70,16 +71,21 @@ def c_spiral_diff_ff(m):
     return (m.cox_f + m.cox_shield_f) / 4 * 1e15 + m.cs_f * 1e15
 
 
-def read_unit(bank1_dir):
-    """{corner: (c_on_ff, c_off_ff)} from the bank1 bench's command.log of each corner."""
+UNITS_IN_BANK3 = 7
+
+
+def read_unit(bank3_dir):
+    """{corner: (c_on_ff, c_off_ff)} of one unit: the 3-bit bank's greatest and
+    least C (codes 7 and 0: its 7 units all on, all off) over 7, from the bank3
+    bench's command.log of each corner."""
     out = {}
     for corner, _capc in CORNERS:
-        log = Path(bank1_dir) / corner / "command.log"
+        log = Path(bank3_dir) / corner / "command.log"
         if not log.is_file():
-            raise SystemExit(f"no bank1 log for corner {corner}: {log}")
+            raise SystemExit(f"no bank3 log for corner {corner}: {log}")
         figs = dict(re.findall(r"^(\w+) = ([-+\d.eE]+)\s*$", log.read_text(), re.M))
         try:
-            out[corner] = (float(figs["c_code1_ff"]), float(figs["c_code0_ff"]))
+            out[corner] = (float(figs["c_code7_ff"]) / UNITS_IN_BANK3, float(figs["c_code0_ff"]) / UNITS_IN_BANK3)
         except KeyError as e:
             raise SystemExit(f"{log}: no {e.args[0]}") from None
     return out
@@ -144,7 +150,7 @@ def main(argv):
           f"SRF {m.srf_hz() / 1e9:.3g} GHz; differential shunt {c_spiral_diff_ff(m):.4g} fF; "
           f"C for 2.44 GHz {c_for_f_ff(m.ls_nh, 2.44e9):.4g} fF")
     print("MIM ca (fF/um2): " + ", ".join(f"{c} {mim_ca_ff_um2(c):.4g}" for c in ("low", "nom", "high")))
-    print("measured unit (bank1), differential C on / off (fF): "
+    print("measured unit (bank3 over 7), differential C on / off (fF): "
           + ", ".join(f"{c} {UNIT[c][0]:.4g} / {UNIT[c][1]:.4g} (ratio {UNIT[c][0] / UNIT[c][1]:.3g})"
                       for c, _ in CORNERS))
     print()

@@ -9,11 +9,16 @@ inductor model written as code follows the spiral as drawn. The library is
 proved by one 2.4 GHz LC VCO, drawn in xschem, laid out whole and benched in
 ngspice.
 
-What is built now: the Tcl emitter (`chitank/magic.py`), the kit's rules
-(`chitank/tech.py`), the square met5 spiral (`chitank/primitives/spiral.py`) and
-its test cells (`designs/primitives/cells.toml`), clean in DRC, LVS and
-extraction. Everything not built yet, or not met, is a row of
-`signoff/pending`, which CI prints.
+What is built now: the Tcl emitter (`chitank/magic.py`), the kit's rules and
+stack (`chitank/tech.py`, `chitank/stack.py`), the primitives in
+`chitank/primitives/` (square and octagonal met5 spirals, the slotted met1
+shield, MOS devices, guard rings, the MIM capacitor, the xhigh_po resistor, the
+MIM switched bank), the inductor model (`chitank/inductor/`), the layout checks
+(`chitank/check/`: the spiral read-back, the shield), the benches
+(`chitank/bench/`) and the primitives' test cells
+(`designs/primitives/cells.toml`), clean in DRC, LVS and extraction and signed
+off by `signoff/primitives.toml`. Everything not built yet, or not met, is a row
+of `signoff/pending`, which CI prints.
 
 ## Set-up and the two commands
 
@@ -52,10 +57,13 @@ specification not yet built or met, with its reason.
 ## Layout
 
 ```
-chitank/            the library: magic.py tech.py geometry.py cells.py build.py primitives/
+chitank/            the library: magic.py tech.py stack.py geometry.py cells.py build.py tank.py,
+                    primitives/ inductor/ check/ bench/
 designs/primitives/ cells.toml: the primitive test cells and their parameters
 designs/vco/        the VCO (not drawn yet)
 signoff/            primitives.toml vco.toml, the locked limits, pending
 tests/              test_*.py; cases/ (inputs written here); fixtures/ (from elsewhere); faults/
-docs/               budget.md (CI cost), review.md (the project's review table)
+docs/               model.md (the inductor model's datasheet), tank.md (the bank and the coverage
+                    study), budget.md (CI cost), review.md (the project's review table)
+scripts/            generators of fixtures and of docs' tables (each doc names the command)
 ```

@@ -13,6 +13,7 @@ from chitank.primitives.mim import MimCap
 from chitank.primitives.mim_bank import MimBank
 from chitank.primitives.mos import Mos
 from chitank.primitives.pair import Pair
+from chitank.primitives.pnp import Pnp, PnpGroup
 from chitank.primitives.res_xhigh_po import ResXhighPo
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 from chitank.primitives.varactor import VaractorPair
@@ -20,6 +21,8 @@ from chitank.primitives.varactor import VaractorPair
 PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos, MimBank)}
 PRIMITIVES[Pair.primitive] = Pair
 PRIMITIVES[VaractorPair.primitive] = VaractorPair
+PRIMITIVES[PnpGroup.primitive] = PnpGroup
+PRIMITIVES[Pnp.primitive] = Pnp
 TOP_KEYS = {"kit", "cell"}
 
 

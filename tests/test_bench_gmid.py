@@ -21,7 +21,8 @@ from spicerun import run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 VDD_V = 1.8
-CELL = Pair("nfet", 5, 0.15, 12, 1)
+CELL = Pair("nfet_lvt", 5, 0.15, 32, 1)
+SWEEPS = {"n": ("nfet", [0.15]), "p": ("pfet", [0.15])}
 POINTS = [1, 3, 10, 30, 100]
 
 
@@ -44,7 +45,7 @@ def files(tmp_path_factory):
 @pytest.fixture(scope="module")
 def ran(files):
     header, net, tmp = files
-    figs = dict(gmid.run_on_cell(CELL.name, net, header, tmp / "run", VDD_V, [0.15], POINTS, "tt"))
+    figs = dict(gmid.run_on_cell(CELL.name, net, header, tmp / "run", VDD_V, SWEEPS, POINTS, "tt"))
     return figs, tmp / "run"
 
 
@@ -118,19 +119,33 @@ def test_figures_printed_at_each_point(ran):
 
 
 def test_the_cells_length_is_added(files, tmp_path):
-    """--l 0.5 on a cell of L 0.15 um: both lengths swept, the cell's with _l0p15."""
+    """--n nfet:0.5 on a cell of L 0.15 um: both lengths swept for the
+    n-channel, the cell's with _l0p15; the p-channel's list as given."""
     header, net, _tmp = files
-    figs = dict(gmid.run_on_cell(CELL.name, net, header, tmp_path, VDD_V, [0.5], [10], "tt"))
+    figs = dict(gmid.run_on_cell(CELL.name, net, header, tmp_path, VDD_V,
+                                 {"n": ("nfet", [0.5]), "p": ("pfet", [0.5])}, [10], "tt"))
     assert set(figs) == {"n_gmid_at_10ua_um", "n_vgs_at_10ua_um", "p_gmid_at_10ua_um", "p_vgs_at_10ua_um",
-                         "n_l0p15_gmid_at_10ua_um", "n_l0p15_vgs_at_10ua_um", "p_l0p15_gmid_at_10ua_um",
-                         "p_l0p15_vgs_at_10ua_um"}
+                         "n_l0p15_gmid_at_10ua_um", "n_l0p15_vgs_at_10ua_um"}
     assert (tmp_path / "gmid_nfet.txt").is_file() and (tmp_path / "gmid_nfet_l0p15.txt").is_file()
     # a longer channel, at one Id/W: a higher VGS
     assert figs["n_vgs_at_10ua_um"] > figs["n_l0p15_vgs_at_10ua_um"]
 
 
+def test_lvt_types_and_their_lengths(files, tmp_path):
+    """The pairs' types: nfet_01v8_lvt at 0.15 um and pfet_01v8_lvt at 0.35 um
+    (its least length); at one Id/W the lvt nfet needs less VGS than the
+    standard one."""
+    header, net, _tmp = files
+    figs = dict(gmid.run_on_cell(CELL.name, net, header, tmp_path, VDD_V,
+                                 {"n": ("nfet_lvt", [0.15]), "p": ("pfet_lvt", [0.35])}, [10], "tt"))
+    head = (tmp_path / "gmid_pfet_lvt.txt").read_text().splitlines()[0]
+    assert "sky130_fd_pr__pfet_01v8_lvt" in head and "L 0.35 um" in head
+    std = dict(gmid.run_on_cell(CELL.name, net, header, tmp_path / "std", VDD_V, SWEEPS, [10], "tt"))
+    assert figs["n_vgs_at_10ua_um"] < std["n_vgs_at_10ua_um"] - 0.05
+
+
 def test_deck(tmp_path):
-    text = gmid.deck_text(tmp_path / "h.spice", tmp_path, 1.62, 5, [0.15])
+    text = gmid.deck_text(tmp_path / "h.spice", tmp_path, 1.62, 5, SWEEPS)
     assert "set num_threads=1" in text and "VDN dn 0 dc 0.81" in text and "VDP dp 0 dc 0.81" in text
     assert "dc vgn 0 1.62 0.005" in text and "dc vsgp 0 1.62 0.005" in text
     assert "XP0 dp gp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 m=1" in text
@@ -146,7 +161,7 @@ def env_of(files, tmp_path, **over):
     return {k: v for k, v in e.items() if v is not None}
 
 
-ARGS = [CELL.name, "--l", "0.15", "--at", "10"]
+ARGS = [CELL.name, "--n", "nfet:0.15", "--p", "pfet:0.15", "--at", "10"]
 
 
 def test_missing_header_variable(files, tmp_path):
@@ -188,7 +203,7 @@ def test_bad_table(case, words):
 
 
 def test_point_outside_the_sweep(files, tmp_path):
-    r = bench_cli([CELL.name, "--l", "0.15", "--at", "1e6"], env_of(files, tmp_path))
+    r = bench_cli([CELL.name, "--n", "nfet:0.15", "--p", "pfet:0.15", "--at", "1e6"], env_of(files, tmp_path))
     assert r.returncode != 0 and "outside the sweep" in r.stderr, r.stderr
 
 
@@ -200,8 +215,15 @@ def test_fingers_of_two_sizes(files, tmp_path):
     assert r.returncode != 0 and "2 sizes" in r.stderr, r.stderr
 
 
-@pytest.mark.parametrize("args", [[], [CELL.name, "--l", "0.15"], [CELL.name, "--l", "x", "--at", "10"],
-                                  [CELL.name, "--l", "0.15", "--at", "-1"], [CELL.name, "--at", "10", "--l", "0.15"]])
+@pytest.mark.parametrize("args", [
+    [], [CELL.name, "--n", "nfet:0.15", "--p", "pfet:0.15"],
+    [CELL.name, "--n", "nfet:x", "--p", "pfet:0.15", "--at", "10"],
+    [CELL.name, "--n", "nfet:0.15", "--p", "pfet:0.15", "--at", "-1"],
+    [CELL.name, "--p", "pfet:0.15", "--n", "nfet:0.15", "--at", "10"],
+    [CELL.name, "--n", "pfet:0.15", "--p", "pfet:0.15", "--at", "10"],
+    [CELL.name, "--n", "nokit:0.15", "--p", "pfet:0.15", "--at", "10"],
+    [CELL.name, "--n", "nfet", "--p", "pfet:0.15", "--at", "10"]])
 def test_garbled_arguments(files, tmp_path, args):
     r = bench_cli(args, env_of(files, tmp_path))
-    assert r.returncode != 0 and ("usage" in r.stderr or "positive numbers" in r.stderr), r.stderr
+    assert r.returncode != 0 and ("usage" in r.stderr or "positive numbers" in r.stderr
+                                  or "TYPE:L" in r.stderr), r.stderr

@@ -22,9 +22,9 @@ from spicerun import run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 VDD_V = 1.8
-CM = (5.0, 0.15, 12)       # the NMOS pair's side: the core's common mode
-NPAIR = Pair("nfet", 5, 0.15, 12, 1)
-PPAIR = Pair("pfet", 5, 0.15, 56, 1)
+CM = ("nfet_lvt", 5.0, 0.15, 32)       # the NMOS pair's side: the core's common mode
+NPAIR = Pair("nfet_lvt", 5, 0.15, 32, 1)
+PPAIR = Pair("pfet_lvt", 5, 0.35, 40, 1)
 
 
 def kit_lib():
@@ -67,16 +67,16 @@ def bench_cli(args, env_over):
 # ------------------------------------------------------------ second computations
 
 def test_nmos_conductance_is_minus_gm_over_2(nfigs):
-    """g_diff within 10% of -gm / 2 from the operating point's gm (gds is 5%
-    of gm here)."""
+    """g_diff within 10% of -gm / 2 from the operating point's gm (gds is
+    5.9% of gm here, the 32-finger nfet_01v8_lvt pair at tt)."""
     assert nfigs["g_diff_ms"] < 0
     assert nfigs["g_diff_ms"] == pytest.approx(-nfigs["gm_ms"] / 2, rel=0.10), nfigs
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "-gm / 2 leaves out the pair's output conductance: for the 56-finger pfet pair at tt gds is "
-    "1.75 mS against gm 15.0 mS (11.6%), and g_diff (-6.53 mS) follows (gds - gm) / 2; -gm / 2 "
-    "reads 15% more negative"))
+    "-gm / 2 leaves out the pair's output conductance: for the 40-finger pfet_01v8_lvt pair (L 0.35 um) "
+    "at tt gds is 0.82 mS against gm 9.54 mS (8.6%), and g_diff (-4.29 mS) follows (gds - gm) / 2; "
+    "-gm / 2 reads 11% more negative"))
 def test_pmos_conductance_is_minus_gm_over_2(pfigs):
     assert pfigs["g_diff_ms"] == pytest.approx(-pfigs["gm_ms"] / 2, rel=0.10), pfigs
 
@@ -123,7 +123,7 @@ def test_pmos_gm_and_current_by_hand(pfigs, tmp_path):
     gate and drain at the common mode: the bench's gm and Id within 1%, Id
     the tail's half, and the headroom VDD - V(S)."""
     vcm, vs = pfigs["vcm_v"], pfigs["vs_v"]
-    hand = hand_op(tmp_path, PPAIR.model, PPAIR.nf, vs, VDD_V, vcm, vcm)
+    hand = hand_op(tmp_path, PPAIR.model, PPAIR.nf, vs, VDD_V, vcm, vcm, l_um=0.35)
     assert pfigs["gm_ms"] == pytest.approx(hand["gm_s"] * 1e3, rel=0.01)
     assert pfigs["id_ma"] == pytest.approx(hand["id_a"] * 1e3, rel=0.01)
     assert pfigs["id_ma"] == pytest.approx(bench.TAIL_A / 2 * 1e3, rel=0.005)
@@ -133,7 +133,7 @@ def test_pmos_gm_and_current_by_hand(pfigs, tmp_path):
 def test_capacitance_grows_with_the_fingers(header, tmp_path, nfigs):
     """Twice the fingers, about twice the devices' differential capacitance
     (the schematic has no wiring)."""
-    f = on_schematic(Pair("nfet", 5, 0.15, 24, 1), header, tmp_path)
+    f = on_schematic(Pair("nfet_lvt", 5, 0.15, 64, 1), header, tmp_path)
     assert f["c_diff_ff"] == pytest.approx(2 * nfigs["c_diff_ff"], rel=0.1)
 
 
@@ -159,7 +159,7 @@ def test_deck(tmp_path):
                                    ("XMB", "OUTN", "OUTP", "S", "B", PPAIR.model)])
     text = bench.deck_text("cell", model, sides, tmp_path / "n.spice", tmp_path / "h.spice", 1.62, CM)
     assert "set num_threads=1" in text and "ITAIL vdd s dc 0.003" in text and "VB b vdd dc 0" in text
-    assert "XCM cm cm 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 m=12" in text and "ICM 0 cm dc 0.0015" in text
+    assert "XCM cm cm 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 m=32" in text and "ICM 0 cm dc 0.0015" in text
     assert f"let gm_a = @m.x1.xma.m{PPAIR.model}[gm]" in text
     assert "VDD vdd 0 dc 1.62" in text and "ac lin 1 2.44e+09 2.44e+09" in text
 
@@ -174,12 +174,12 @@ def env_of(netlist, header, tmp_path, vdd="1.8"):
 def test_missing_netlist_variable(tmp_path, header):
     e = env_of("x", header, tmp_path)
     del e["SIGNOFF_NETLIST"]
-    r = bench_cli([NPAIR.name, "--cm", "5,0.15,12"], e)
+    r = bench_cli([NPAIR.name, "--cm", "nfet_lvt,5,0.15,32"], e)
     assert r.returncode != 0 and "SIGNOFF_NETLIST is not set" in r.stderr, r.stderr
 
 
 def test_missing_netlist_file(tmp_path, header):
-    r = bench_cli([NPAIR.name, "--cm", "5,0.15,12"], env_of(tmp_path / "none.spice", header, tmp_path))
+    r = bench_cli([NPAIR.name, "--cm", "nfet_lvt,5,0.15,32"], env_of(tmp_path / "none.spice", header, tmp_path))
     assert r.returncode != 0 and "none.spice is missing" in r.stderr, r.stderr
 
 
@@ -189,7 +189,7 @@ def test_deck_that_ngspice_refuses(tmp_path, header):
     net = tmp_path / "bad.spice"
     net.write_text("* a pair of no such model\n.subckt badpair OUTP OUTN S B\n"
                    "XMA OUTP OUTN S B nokit_nfet W=5 L=0.15\nXMB OUTN OUTP S B nokit_nfet W=5 L=0.15\n.ends\n")
-    r = bench_cli(["badpair", "--cm", "5,0.15,12"], env_of(net, header, tmp_path))
+    r = bench_cli(["badpair", "--cm", "nfet_lvt,5,0.15,32"], env_of(net, header, tmp_path))
     assert r.returncode != 0 and "ngspice failed" in r.stderr, r.stderr
     assert (tmp_path / "run" / "pair.log").is_file()
 
@@ -218,7 +218,7 @@ def test_good_output_parses():
 def test_ports_not_a_pairs(tmp_path, header):
     net = tmp_path / "ports.spice"
     net.write_text(".subckt p2 OUTN OUTP S B\nXMA OUTP OUTN S B sky130_fd_pr__nfet_01v8 W=5 L=0.15\n.ends\n")
-    r = bench_cli(["p2", "--cm", "5,0.15,12"], env_of(net, header, tmp_path))
+    r = bench_cli(["p2", "--cm", "nfet_lvt,5,0.15,32"], env_of(net, header, tmp_path))
     assert r.returncode != 0 and "a pair has OUTP OUTN S B" in r.stderr, r.stderr
 
 
@@ -230,7 +230,7 @@ def test_devices_not_a_pairs(tmp_path, header, line, words):
     net = tmp_path / "devs.spice"
     net.write_text(".subckt p3 OUTP OUTN S B\nXMA OUTP OUTN S B sky130_fd_pr__nfet_01v8 W=5 L=0.15\n"
                    f"XMB OUTN OUTP S B sky130_fd_pr__nfet_01v8 W=5 L=0.15\n{line}\n.ends\n")
-    r = bench_cli(["p3", "--cm", "5,0.15,12"], env_of(net, header, tmp_path))
+    r = bench_cli(["p3", "--cm", "nfet_lvt,5,0.15,32"], env_of(net, header, tmp_path))
     assert r.returncode != 0 and words in r.stderr, r.stderr
 
 
@@ -239,12 +239,13 @@ def test_a_side_with_no_finger():
         bench.sides_of([("XMA", "OUTP", "OUTN", "S", "B", "m_nfet")])
 
 
-@pytest.mark.parametrize("cm", ["5,0.15", "5,0.15,0", "5,x,12", "-5,0.15,12", "5,0.15,1.5"])
+@pytest.mark.parametrize("cm", ["5,0.15,12", "nfet_lvt,5,0.15", "nfet_lvt,5,0.15,0", "nfet_lvt,5,x,12",
+                                "nfet_lvt,-5,0.15,12", "nfet_lvt,5,0.15,1.5", "pfet,5,0.15,12", "nokit,5,0.15,12"])
 def test_garbled_common_mode_device(tmp_path, header, cm):
     r = bench_cli([NPAIR.name, "--cm", cm], env_of(tmp_path / "n.spice", header, tmp_path))
     assert r.returncode != 0 and "--cm" in r.stderr, r.stderr
 
 
 def test_garbled_vdd(tmp_path, header):
-    r = bench_cli([NPAIR.name, "--cm", "5,0.15,12"], env_of(header, header, tmp_path, vdd="high"))
+    r = bench_cli([NPAIR.name, "--cm", "nfet_lvt,5,0.15,32"], env_of(header, header, tmp_path, vdd="high"))
     assert r.returncode != 0 and "SIGNOFF_VDD = 'high' is not a number" in r.stderr, r.stderr

@@ -267,7 +267,7 @@ def test_tcl_ports_in_order():
 
 def test_test_cells_in_cells_toml():
     cells = [c for c in load(ROOT / "designs" / "primitives" / "cells.toml") if isinstance(c, Pair)]
-    assert sorted(c.type for c in cells) == ["nfet", "pfet"]
+    assert sorted(c.type for c in cells) == ["nfet_lvt", "pfet_lvt"]
     assert all(c.nf % 4 == 0 and c.dummies >= 1 and c.pattern == "ABBA" for c in cells)
 
 

@@ -7,10 +7,10 @@ pair as in the VCO's complementary core, tail current TAIL_A (3 mA, each
 side 1.5 mA at balance):
 
 - common mode: OUTP and OUTN are held at VCM by ideal voltage sources
-  (VCVS copies of VCM); VCM is one VGS of the kit's nfet_01v8 of the NMOS
-  pair's size (--cm W,L,FINGERS: each finger W by L, nf=1, m=FINGERS) at half
-  the tail current, diode-connected (VDS = VGS), source and body at 0: the
-  core's common mode, which the NMOS pair sets;
+  (VCVS copies of VCM); VCM is one VGS of a replica of the NMOS pair's side
+  (--cm TYPE,W,L,FINGERS: the kit's device of that type, each finger W by
+  L, nf=1, m=FINGERS) at half the tail current, diode-connected (VDS = VGS),
+  source and body at 0: the core's common mode, which the NMOS pair sets;
 - NMOS pair: S at 0 V (as in the core, where the NMOS sources are on VSS),
   B at 0 V; each side then carries the replica's current, TAIL_A / 2;
 - PMOS pair: S fed from VDD (SIGNOFF_VDD) by an ideal TAIL_A current source
@@ -40,7 +40,7 @@ The figures of a saved ngspice output (a pair.log) are judged again by
 
     python3 -m chitank.bench.pair --parse LOG
 
-    python3 -m chitank.bench.pair CELL --cm W,L,FINGERS
+    python3 -m chitank.bench.pair CELL --cm TYPE,W,L,FINGERS
 """
 import math
 import re
@@ -49,12 +49,14 @@ from pathlib import Path
 
 from chitank.bench import BenchError, env
 from chitank.bench.bank import ports_of, run_ngspice, vdd_of_env
+from chitank.primitives.mos import TYPES as MOS_TYPES
 from chitank.primitives.mos import model_name
 
 F_HZ = 2.44e9
 TAIL_A = 3e-3           # the core's tail current (issue 9's tank budget: 1.5 mA a side)
 BALANCE_REL = 0.01      # the two sides' gm agree within this in a balanced operating point
 PORTS = ["OUTP", "OUTN", "S", "B"]
+NCHANNEL = ("nfet", "nfet_lvt")  # types of the common-mode replica (--cm)
 OP, AC = "pair_op", "pair_y"
 OP_KEYS = ("polarity", "vdd", "vcm", "vs", "id_p", "gm_a", "gm_b", "gds_a")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -117,14 +119,17 @@ def polarity_of(model):
 
 
 def parse_cm(text):
-    """--cm W,L,FINGERS: (w_um, l_um, fingers)."""
+    """--cm TYPE,W,L,FINGERS: (type, w_um, l_um, fingers); TYPE an n-channel
+    type of chitank.primitives.mos (nfet, nfet_lvt)."""
     parts = text.split(",")
-    if len(parts) != 3 or not all(re.fullmatch(_NUM, p) for p in parts[:2]) or not re.fullmatch(r"[1-9]\d*", parts[2]):
-        raise BenchError(f"--cm {text!r}: give W,L,FINGERS of the NMOS pair's side, e.g. 5,0.15,12")
-    w, l_ = float(parts[0]), float(parts[1])
+    if (len(parts) != 4 or parts[0] not in NCHANNEL or not all(re.fullmatch(_NUM, p) for p in parts[1:3])
+            or not re.fullmatch(r"[1-9]\d*", parts[3])):
+        raise BenchError(f"--cm {text!r}: give TYPE,W,L,FINGERS of the NMOS pair's side "
+                         f"(TYPE one of {', '.join(NCHANNEL)}), e.g. nfet_lvt,5,0.15,32")
+    w, l_ = float(parts[1]), float(parts[2])
     if not (w > 0 and l_ > 0):
         raise BenchError(f"--cm {text!r}: W and L must be positive")
-    return w, l_, int(parts[2])
+    return parts[0], w, l_, int(parts[3])
 
 
 def _sum(insts, model, param):
@@ -135,8 +140,8 @@ def deck_text(cell, model, sides, netlist_path, header_path, vdd_v, cm, f_hz=F_H
     """The ngspice deck: 'pair_op KEY VALUE' lines from the operating point
     and one 'pair_y RE IM' line (siemens) from the ac run."""
     pol = polarity_of(model)
-    w, l_, m = cm
-    nfet = model_name("nfet")
+    kind, w, l_, m = cm
+    nfet = model_name(MOS_TYPES[kind][0])
     lines = [f"* pair bench: {cell}, differential admittance between OUTP and OUTN at {f_hz:g} Hz",
              f".include {Path(header_path).resolve()}",
              f".include {Path(netlist_path).resolve()}",

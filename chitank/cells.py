@@ -11,6 +11,7 @@ from chitank import tech
 from chitank.primitives import ParameterError
 from chitank.primitives.mim import MimCap
 from chitank.primitives.mim_bank import MimBank
+from chitank.primitives.mirror import Mirror
 from chitank.primitives.mos import Mos
 from chitank.primitives.pair import Pair
 from chitank.primitives.pnp import Pnp, PnpGroup
@@ -20,6 +21,7 @@ from chitank.primitives.varactor import VaractorPair
 
 PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos, MimBank)}
 PRIMITIVES[Pair.primitive] = Pair
+PRIMITIVES[Mirror.primitive] = Mirror
 PRIMITIVES[VaractorPair.primitive] = VaractorPair
 PRIMITIVES[PnpGroup.primitive] = PnpGroup
 PRIMITIVES[Pnp.primitive] = Pnp

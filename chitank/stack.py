@@ -22,7 +22,7 @@ RES_CORNERS = ("nom", "low", "high")
 CAP_CORNERS = ("nom", "low", "high")
 _CAP_VARIANTS = {"nom": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
 _MAGIC_TYPES = {"met1": "allm1", "met4": "allm4", "met5": "allm5", "via4": "v4"}
-_KIT_NAMES = {"met1": "m1", "met4": "m4", "met5": "m5"}
+_KIT_NAMES = {"met1": "m1", "met2": "m2", "met4": "m4", "met5": "m5"}
 
 
 class StackError(tech.KitError):
@@ -126,9 +126,9 @@ def _param(text, name):
 
 @lru_cache(maxsize=None)
 def sheet_ohm_sq(layer, corner="nom"):
-    """Sheet resistance of met4 or met5 at the resistor corner, at the kit's tref."""
+    """Sheet resistance of met1, met2, met4 or met5 at the resistor corner, at the kit's tref."""
     if layer not in _KIT_NAMES:
-        raise StackError(f"layer {layer!r}: only met1, met4 and met5")
+        raise StackError(f"layer {layer!r}: only met1, met2, met4 and met5")
     if corner not in RES_CORNERS:
         raise StackError(f"resistor corner {corner!r}: only {', '.join(RES_CORNERS)}")
     path = _continuous_dir() / f"parameters_res_{corner}.spice"
@@ -141,7 +141,7 @@ def sheet_ohm_sq(layer, corner="nom"):
 def temperature_coefficients(layer):
     """(tc1 per K, tc2 per K2, tref in C) of the kit's metal resistor model."""
     if layer not in _KIT_NAMES:
-        raise StackError(f"layer {layer!r}: only met1, met4 and met5")
+        raise StackError(f"layer {layer!r}: only met1, met2, met4 and met5")
     path = _continuous_dir() / "models_resistors.spice"
     if not path.is_file():
         raise StackError(f"the kit's resistor models are missing: {path}")

@@ -149,7 +149,7 @@ def test_met5_nominal_sheet_from_the_kit():
     assert stack.sheet_ohm_sq("met5", "nom") == _kit_sheet("m5", "nom")
 
 
-@pytest.mark.parametrize("layer, kit_name", [("met4", "m4"), ("met5", "m5")])
+@pytest.mark.parametrize("layer, kit_name", [("met1", "m1"), ("met2", "m2"), ("met4", "m4"), ("met5", "m5")])
 @pytest.mark.parametrize("corner", ["nom", "low", "high"])
 def test_sheet_against_kit(layer, kit_name, corner):
     assert stack.sheet_ohm_sq(layer, corner) == pytest.approx(_kit_sheet(kit_name, corner), rel=1e-12, abs=0)
@@ -160,7 +160,7 @@ def test_sheet_corners_ordered(layer):
     assert stack.sheet_ohm_sq(layer, "low") < stack.sheet_ohm_sq(layer, "nom") < stack.sheet_ohm_sq(layer, "high")
 
 
-@pytest.mark.parametrize("layer, kit_name", [("met4", "m4"), ("met5", "m5")])
+@pytest.mark.parametrize("layer, kit_name", [("met1", "m1"), ("met2", "m2"), ("met4", "m4"), ("met5", "m5")])
 def test_temperature_coefficients_against_kit(layer, kit_name):
     text = kit_text("combined", "continuous", "models_resistors.spice")
     dev = f"sky130_fd_pr__res_generic_{kit_name}"

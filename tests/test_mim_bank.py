@@ -121,12 +121,12 @@ def test_cells_file_refuses_nokit(tmp_path):
 
 
 def test_test_cells_in_cells_toml():
+    """A 3-bit and a 4-bit bank (the one-bit unit was merged into the 3-bit
+    bank, whose unit it is: the coverage study takes the unit as the 3-bit
+    bank over 7), the 4-bit bank of smaller units."""
     banks = [c for c in load(ROOT / "designs" / "primitives" / "cells.toml") if isinstance(c, MimBank)]
-    assert [b.bits for b in banks] == [1, 3, 4]
-    one, three, four = banks
-    # the one-bit cell is the 3-bit bank's unit
-    assert (one.mim.w_um, one.mim.l_um, one.switch.w_um, one.switch.nf, one.res.l_um) == \
-        (three.mim.w_um, three.mim.l_um, three.switch.w_um, three.switch.nf, three.res.l_um)
+    assert [b.bits for b in banks] == [3, 4]
+    three, four = banks
     assert four.mim.w_um < three.mim.w_um
 
 

@@ -333,11 +333,23 @@ def test_tcl_ports():
 
 
 def test_test_cells_in_cells_toml():
+    """The library holds no Mos cell of its own since the MOS test cells were
+    merged into the banks (their switches, units of Mos in a p+ ring); its
+    rows of Mos are the banks' switches, the pairs' and the mirror's: both
+    ring kinds (p+ round n-channel, n+ round p-channel), and the pairs' and
+    the mirror's rows with dummies at both ends."""
     from pathlib import Path
+
+    from chitank.primitives.mim_bank import MimBank
+    from chitank.primitives.mirror import Mirror
+    from chitank.primitives.pair import Pair
     cells = load(Path(__file__).resolve().parent.parent / "designs" / "primitives" / "cells.toml")
-    mos = [c for c in cells if isinstance(c, Mos)]
-    assert {"nfet", "pfet"} <= {c.type for c in mos}
-    assert all(c.dummies >= 1 and c.nf >= 2 for c in mos)
+    assert not [c for c in cells if isinstance(c, Mos)]
+    switches = [c.switch for c in cells if isinstance(c, MimBank)]
+    rows = [c.row for c in cells if isinstance(c, (Pair, Mirror))]
+    assert switches and rows
+    assert {r.ring_kind for r in switches + rows} == {"p", "n"}
+    assert all(r.dummies >= 1 and r.nf >= 2 for r in rows)
 
 
 # ---------------------------------------------------------------- built and extracted by Magic

@@ -13,7 +13,8 @@ What is built now: the Tcl emitter (`chitank/magic.py`), the kit's rules and
 stack (`chitank/tech.py`, `chitank/stack.py`), the primitives in
 `chitank/primitives/` (square and octagonal met5 spirals, the slotted met1
 shield, MOS devices, guard rings, the MIM capacitor, the xhigh_po resistor, the
-MIM switched bank), the inductor model (`chitank/inductor/`), the layout checks
+MIM switched bank, the cross-coupled pairs, the cap_var_lvt varactor pair, the
+current mirror, the pnp_05v5 group), the inductor model (`chitank/inductor/`), the layout checks
 (`chitank/check/`: the spiral read-back, the shield), the benches
 (`chitank/bench/`) and the primitives' test cells
 (`designs/primitives/cells.toml`), clean in DRC, LVS and extraction and signed
@@ -64,6 +65,7 @@ designs/vco/        the VCO (not drawn yet)
 signoff/            primitives.toml vco.toml, the locked limits, pending
 tests/              test_*.py; cases/ (inputs written here); fixtures/ (from elsewhere); faults/
 docs/               model.md (the inductor model's datasheet), tank.md (the bank and the coverage
-                    study), budget.md (CI cost), review.md (the project's review table)
+                    study), devices.md (pairs, gm/Id, varactor, mirror), budget.md (CI cost),
+                    review.md (the project's review table)
 scripts/            generators of fixtures and of docs' tables (each doc names the command)
 ```

@@ -46,7 +46,7 @@ with the kit's tt models), not signed-off blocks; none runs at a process corner.
 | R9 | The shield fault as slot width 0 crashes the generator or draws a plate that passes; a halved tail cannot fail a maximum-current row. | shield part: tests/test_shield.py `test_slot_zero_refused` (slot 0 refused by the generator, not drawn as a plate); tests/test_check_shield.py with the check's absolute bounds (coverage >= 0.6, pieces <= 2 um, slots >= 0.5 um, no hole): `test_solid_plate_fails`, `test_solid_plate_over_shield_fails`, `test_one_slot_bridged_fails`, `test_slot_below_minimum_fails` / `test_slot_at_minimum_passes`, `test_finger_above_maximum_fails`, `test_coverage_below_minimum_fails`, `test_slotted_passes`, `test_octagon_over_the_shield_passes`; tests/test_shield_model.py `test_solid_plate_refused_with_the_checks_message`; fault run shield_slots_filled (tests/faults/shield_slots_filled.patch paints the footprint solid after the fingers) in run M2. Tail part: the tail fault run | `make test` on 2026-12-25: all pass; M2: `PASS faults 1 of 1` (the check passes on the clean copy and prints "is wider than MAX_FINGER_UM" on the patched one); a one-off run of the patched generator on one cell, 2026-12-25, printed "widest piece 250 um: a met1 piece at (-125, -125, 125, 125) um under the footprint is wider than MAX_FINGER_UM = 2 um" | shield part met (tests, M2); the shield fault is still to be planted in the VCO and the tail fault waits for the VCO (chitank:fault:shield_slots_filled, chitank:fault:tail_halved) |
 | R10 | CI as first planned took about 110 min on 2 cores, over the 60. | the budget table from measured run times; CI wall time printed by `.ci/run` | *CI budget*, section Measured: `bash .ci/run` at da30e89, 2026-12-25, 18 s total on 2 cores (every step as printed by `.ci/run`); the rows of runs not built keep the plan's estimates (*CI budget*, section Plan) | in work (measured for what is built) |
 | R11 | If the primitives config could hold no pending row, the spiral, the read-back, both formulas and the model bench would all have to land at once. | this issue's CI: the primitives sign-off open on the model row alone, every square spiral cell passing drc, lvs and pex | S1: `SIGNOFF OPEN primitives (not signed off): 4 passed; open: spec`; drc, lvs, pex each 5 of 5 passed (lvs: "1 devices and 2 ports match" for each cell); the only failing item is `inductance_agreement: there is no [[bench]] named model yet [open: ...]` | met (S1); CI repeats the same run |
-| R12 | VBE/R alone moves the current 1.19x at ff and 0.82x at ss, and a reference on the core's pin lets a core sized for ss draw over 3 mA at ff. | the per-corner budget table in the design notes; current bench at every corner; the bias's current at ff, tt and ss printed | - | not built yet (chitank:vco:bias, vco:spec:core_current) |
+| R12 | VBE/R alone moves the current 1.19x at ff and 0.82x at ss, and a reference on the core's pin lets a core sized for ss draw over 3 mA at ff. | the per-corner budget table in the design notes; current bench at every corner; the bias's current at ff, tt and ss printed | the budget table's device inputs: *devices datasheet*, sections 1 to 4, run D1 (`signoff run signoff/primitives.toml` at a1674ab, 2026-12-25): the pairs' g_diff, c_diff, gm, gds and the tail headroom, gm/Id tables of the lvt and standard devices, the varactor's C-V and Q, the tail mirror's ratio and its spread, at tt, ss and ff, with the rows of section 4 met (varactor_q_min a stretch row, missed) | part: the device figures are in; the bias and its current bench are not built yet (chitank:vco:bias, vco:spec:core_current) |
 | R13 | The project's pending list may re-add any row still on the locked list, so a row once met can slip back unseen. | a comparison of signoff/pending with the locked list (`signoff lock`) at each review | S2: `LOCK PASS`; "0 pending rows are not on the locked list"; the project's list holds 29 rows, the locked list 36; chitank:primitive:spiral_square, met by the square spiral, is on the locked list and not on the project's | met for this list (S2); met rows are deleted from the locked list at each review of the lock, outside this repository |
 
 ## 2. Second review of the plan (issue 6)

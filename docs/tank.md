@@ -190,7 +190,16 @@ asks. The 3-bit bank is chosen; the 4-bit one covers too, with a 65.1 MHz least 
 ## 4. Open points
 
 - The varactor's range and the devices' capacitance are stated assumptions (section 3);
-  the study is rerun when the varactor and the pairs are built (issue 9).
+  the study is rerun when the varactor and the pairs are built (issue 9). They are built
+  now, and their extracted figures (*devices datasheet*, run D1, tt) are far from the
+  assumptions: the two pairs' c_diff add to 531.6 fF (220.4 + 311.2) against the 75 fF
+  assumed for both pairs and the tail's drains, and the varactor pair spans 242.0 to
+  420.3 fF (c_range 178.3 fF) against 150 to 300 fF. The fixed capacitance rises by some
+  550 fF, more than the 480 fF pad that the study chose, so the 3-bit bank with this
+  spiral no longer reaches the top of the band at ff with L x 1.05 unless the pad goes
+  and the spiral or the pairs shrink. The study is not rerun here (signoff/pending,
+  chitank:study:coverage_devices): the VCO's issue reruns it with these figures and
+  sizes the tank from it.
 - The ratio the coverage needs comes from this study's bank and pad; a change of the
   spiral, the varactor or the fixed capacitance changes it, and the rows follow the study.
 - The 4-bit bank's measured ratio, 2.590 at ff, is 1.6% above the 2.55 its coverage needs.

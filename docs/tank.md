@@ -198,7 +198,7 @@ asks. The 3-bit bank is chosen; the 4-bit one covers too, with a 65.1 MHz least 
   550 fF, more than the 480 fF pad that the study chose, so the 3-bit bank with this
   spiral no longer reaches the top of the band at ff with L x 1.05 unless the pad goes
   and the spiral or the pairs shrink. The study is not rerun here (signoff/pending,
-  chitank:study:coverage_devices): the VCO's issue reruns it with these figures and
+  row chitank:primitive:mim_bank): the VCO's issue reruns it with these figures and
   sizes the tank from it.
 - The ratio the coverage needs comes from this study's bank and pad; a change of the
   spiral, the varactor or the fixed capacitance changes it, and the rows follow the study.

@@ -75,6 +75,23 @@ printed them.
 The primitives' test cells are at the plan's 12 (plan, section 3); the MIM and the
 xhigh_po resistor alone and more spiral sizes are built and extracted by the tests instead.
 
+### After issue 9 (pairs, varactor, tail mirror, their benches)
+
+Run: `bash .ci/run` on a fresh clone of commit c3da330, empty HOME, 2026-12-25,
+held to 2 cores with `taskset -c 0,1`; exit 0, CI PASS. Step times as `.ci/run`
+printed them. Three helper sessions ran their own tests on the machine's other
+cores at the same time, so the test step's time is an upper figure.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 7 | s |
+| test | `make test`: every test of the suite (Magic builds of the pairs, the varactor and the mirror, their benches' ngspice runs) | 211 | s |
+| build-primitives | `make primitives`: 12 cells (4 spirals, 2 shielded spirals, 2 MIM banks, 2 pairs, the varactor pair, the mirror) | 5 | s |
+| build-vco | `make vco`: not drawn yet | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex of 12 cells, lock, spec (model, bank3, bank4, pairn, pairp, gmid, varactor and mirror benches at 3 corners, the mirror's 10 mismatch samples at tt), the shield fault | 100 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | s |
+| total | | 323 | s |
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -83,10 +100,10 @@ keep the plan's estimate and say so.
 
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
-| build and tests | - | 4 min | 140 s (install, test, builds; after issue 8) | measured, this page |
-| primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 31 s for 12 cells with the model and bank benches and the shield fault (issue 8); 16 s for 10 cells (issue 4) | measured, this page |
+| build and tests | - | 4 min | 223 s (install, test, builds; after issue 9, with other runs on the machine) | measured, this page |
+| primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 100 s for 12 cells with the model, bank, pair, gm/Id, varactor and mirror benches and the shield fault (issue 9); 31 s (issue 8) | measured, this page |
 | vco DRC, LVS, pex | - | 3 min | - | not built yet |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
 | faults with rebuilds | 6 + 3 | 5 min | 6 s for shield_slots_filled on the primitives | the VCO's faults not built yet |
-| total | | about 37 min of the 60 | 172 s (after issue 8) | |
+| total | | about 37 min of the 60 | 323 s (after issue 9) | |

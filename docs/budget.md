@@ -85,7 +85,7 @@ cores at the same time, so the test step's time is an upper figure.
 | step | what it runs | wall time, 2 cores | unit |
 |---|---|---|---|
 | install | tool check, `make venv` | 7 | s |
-| test | `make test`: every test of the suite (Magic builds of the pairs, the varactor and the mirror, their benches' ngspice runs) | 211 | s |
+| test | `make test`: 1122 passed, 7 xfailed (Magic builds of the pairs, the varactor and the mirror, their benches' ngspice runs) | 211 | s |
 | build-primitives | `make primitives`: 12 cells (4 spirals, 2 shielded spirals, 2 MIM banks, 2 pairs, the varactor pair, the mirror) | 5 | s |
 | build-vco | `make vco`: not drawn yet | 0 | s |
 | signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex of 12 cells, lock, spec (model, bank3, bank4, pairn, pairp, gmid, varactor and mirror benches at 3 corners, the mirror's 10 mismatch samples at tt), the shield fault | 100 | s |

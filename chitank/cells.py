@@ -17,6 +17,7 @@ from chitank.primitives.pair import Pair
 from chitank.primitives.pnp import Pnp, PnpGroup
 from chitank.primitives.res_xhigh_po import ResXhighPo
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
+from chitank.primitives.tile import Tile
 from chitank.primitives.varactor import VaractorPair
 
 PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos, MimBank)}
@@ -25,6 +26,7 @@ PRIMITIVES[Mirror.primitive] = Mirror
 PRIMITIVES[VaractorPair.primitive] = VaractorPair
 PRIMITIVES[PnpGroup.primitive] = PnpGroup
 PRIMITIVES[Pnp.primitive] = Pnp
+PRIMITIVES[Tile.primitive] = Tile
 TOP_KEYS = {"kit", "cell"}
 
 

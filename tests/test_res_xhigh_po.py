@@ -298,3 +298,128 @@ def test_resistance_kit_formula_against_ngspice(tmp_path, w, l):
     r_kit = kit_r_ohm(w, l)
     r_sim = ngspice_r_ohm(cell, tmp_path)
     assert r_sim == pytest.approx(r_kit, rel=0.02), (r_sim, r_kit)
+
+
+# ------------------------------------------------------------ segments in series
+
+
+def test_segments_default_to_one_and_keep_the_name():
+    assert CELL.segments == 1 and CELL.name == "res_xhigh_po_w0p35_l3p5"
+    assert ResXhighPo(0.35, 3.5, 1).name == CELL.name
+    assert ResXhighPo(0.35, 3.5, 3).name == "res_xhigh_po_w0p35_l3p5_s3"
+    assert ResXhighPo.defaults == {"segments": 1} and "segments" in ResXhighPo.keys
+
+
+def test_segments_below_one_refused():
+    ResXhighPo(0.35, 3.5, 1)
+    for bad in (0, -1):
+        with pytest.raises(ParameterError, match="below 1"):
+            ResXhighPo(0.35, 3.5, bad)
+
+
+@pytest.mark.parametrize("bad", [2.0, "2", True, None, 1.5])
+def test_garbled_segments_refused(bad):
+    with pytest.raises(ParameterError, match="not a whole number"):
+        ResXhighPo(0.35, 3.5, bad)
+
+
+def test_cells_file_takes_segments(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('kit = "sky130"\n[[cell]]\nprimitive = "res_xhigh_po"\nw = 0.69\nl = 3.5\nsegments = 4\n'
+                    '[[cell]]\nprimitive = "res_xhigh_po"\nw = 0.69\nl = 3.5\n')
+    four, one = load(path)
+    assert (four.segments, one.segments) == (4, 1)
+
+
+@pytest.mark.parametrize("segments", [2, 3, 4])
+def test_segments_side_by_side_at_the_resistor_pitch(segments):
+    r = mimrules.rules()
+    res = ResXhighPo(0.69, 3.5, segments)
+    boxes = res.boxes(1.0, 2.0)
+    assert len(boxes) == 3 * segments
+    bodies = [b for b in boxes if b[0] == mimrules.UHRPOLY]
+    assert [round(b[1] - 1.0, 6) for b in bodies] == [round(i * (0.69 + r["precision_res_space_um"]), 6)
+                                                      for i in range(segments)]
+    assert all(b[2] == 2.0 and b[4] - b[2] == pytest.approx(res.body_length_um()) for b in bodies)
+    assert res.width_um() == pytest.approx(bodies[-1][3] - bodies[0][1])
+    assert res.height_um() == pytest.approx(res.body_length_um() + 2 * res.contact_length_um())
+
+
+@pytest.mark.parametrize("segments", [1, 2, 3, 4, 5])
+def test_straps_make_one_series_path(segments):
+    """Each strap covers two neighbouring contacts at one end, alternately
+    top and bottom; following the straps from R1 through every body ends on
+    R2, and no contact is strapped twice."""
+    res = ResXhighPo(0.69, 3.5, segments)
+    boxes = res.boxes()
+    straps = res.strap_boxes()
+    assert len(straps) == segments - 1
+    lower = [tuple(boxes[3 * i + 1][1:]) for i in range(segments)]
+    upper = [tuple(boxes[3 * i + 2][1:]) for i in range(segments)]
+
+    def covers(s, c):
+        return s[1] <= c[0] and c[2] <= s[3] and s[2] <= c[1] and c[3] <= s[4]
+    used = [c for s in straps for c in lower + upper if covers(s, c)]
+    assert len(used) == len(set(used)) == 2 * (segments - 1)
+    ends = res.end_boxes()
+    at, seg = ends["R1"], 0
+    assert at == lower[0]
+    for _ in range(segments):
+        far = upper[seg] if at == lower[seg] else lower[seg]
+        strap = [s for s in straps if covers(s, far)]
+        if not strap:
+            break
+        nxt = [c for c in lower + upper if covers(strap[0], c) and c != far][0]
+        seg, at = (lower + upper).index(nxt) % segments, nxt
+    assert far == ends["R2"] and seg == segments - 1
+    assert ends["R2"] == (upper if segments % 2 else lower)[-1]
+
+
+def test_schematic_of_segments():
+    res = ResXhighPo(0.69, 7.925, 3)
+    text = res.schematic()
+    assert f".subckt {res.name} R1 R2\n" in text
+    assert (f"XR1 R1 J1 SUB {res.device} l=7.925\nXR2 J1 J2 SUB {res.device} l=7.925\n"
+            f"XR3 J2 R2 SUB {res.device} l=7.925\n") in text
+    assert res.device_lines(("A", "B"), "C", "XQ", "N") == [f"XQ1 A N1 C {res.device} l=7.925",
+                                                            f"XQ2 N1 N2 C {res.device} l=7.925",
+                                                            f"XQ3 N2 B C {res.device} l=7.925"]
+
+
+def chain(devices, ends):
+    """The nets of a series chain of two-terminal devices from ends[0]:
+    every device used once, ending on ends[1]; None if they do not chain."""
+    left = list(devices)
+    at, path = ends[0], [ends[0]]
+    while left:
+        nxt = [d for d in left if at in d]
+        if len(nxt) != 1:
+            return None
+        left.remove(nxt[0])
+        at = nxt[0][1] if nxt[0][0] == at else nxt[0][0]
+        path.append(at)
+    return path if at == ends[1] else None
+
+
+@pytest.mark.parametrize("w, l, segments", [(0.69, 3.5, 2), (0.35, 2.5, 3)])
+def test_magic_extracts_the_segments_in_series(tmp_path, w, l, segments):
+    """Magic's netlist: one device per segment, each w (the kit's subcircuit)
+    and l, in one series chain from R1 to R2 on the substrate; full DRC clean."""
+    cell = ResXhighPo(w, l, segments)
+    build_cell(cell, tmp_path)
+    net = magic_netlist(tmp_path / "mag", cell.name)
+    xs = [ln.split() for ln in net.splitlines() if ln.startswith("X")]
+    assert len(xs) == segments, net
+    assert all(x[4:] == [cell.device, f"l={l:g}"] and x[3] == "VSUBS" for x in xs), net
+    path = chain([tuple(x[1:3]) for x in xs], ("R1", "R2"))
+    assert path and len(set(path)) == segments + 1, net
+    want = device_words(cell.schematic())
+    assert sorted(words for _nets, words in device_words(net)) == sorted(words for _nets, words in want)
+    drc = tmp_path / "mag" / "drc.tcl"
+    drc.write_text(f"drc off\nload {cell.name} -silent\nselect top cell\ndrc style drc(full)\n"
+                   "drc on\ndrc check\ndrc catchup\nputs \"DRC COUNT [drc list count total]\"\n"
+                   "quit -noprompt\n")
+    out = run_magic(drc, tmp_path / "mag")
+    m = re.search(r"^DRC COUNT (\d+)$", out, re.M)
+    assert m, out
+    assert int(m.group(1)) == 0, out

@@ -29,6 +29,16 @@ Geometry (origin at the body's lower left corner; all on the 5 nm grid):
   (licon.1c) ask, on the grid;
 - ports: R1 on li over the lower contact, R2 over the upper one.
 
+Segments (segments = 1 by default, the drawing above): segments bodies of
+one w and one l in series, side by side, pitch w plus the precision
+resistor spacing (poly.2), all contacts at the same two heights, joined in
+li over the contacts, alternately at the top (segments 1 and 2, 3 and 4,
+...) and at the bottom (2 and 3, ...): a serpentine. l is each segment's
+length as Magic extracts it: Magic extracts one device per segment, each
+w and l, so the resistance is segments times that of one. R1 is the first
+segment's lower contact, R2 the last segment's far end (its upper contact
+for an odd count, its lower one for an even count).
+
 The substrate under the body is the device's third terminal; the cell has no
 tap, so the substrate is not a port: the level above ties it.
 """
@@ -80,17 +90,23 @@ class ResXhighPo:
     long as the kit's model and Magic's extraction count it."""
 
     primitive = "res_xhigh_po"
-    defaults = {}
-    keys = ("w", "l")
+    defaults = {"segments": 1}
+    keys = ("w", "l", "segments")
 
-    def __init__(self, w, l):
+    def __init__(self, w, l, segments=1):
         self.w_um = number("w", w)
         self.l_um = number("l", l)
+        if isinstance(segments, bool) or not isinstance(segments, int):
+            raise ParameterError(f"segments = {segments!r} is not a whole number")
+        if segments < 1:
+            raise ParameterError(f"segments = {segments} is below 1")
+        self.segments = segments
         self.check()
 
     @property
     def name(self):
-        return f"{self.primitive}_w{name_part(self.w_um)}_l{name_part(self.l_um)}"
+        return (f"{self.primitive}_w{name_part(self.w_um)}_l{name_part(self.l_um)}"
+                + (f"_s{self.segments}" if self.segments > 1 else ""))
 
     @property
     def ports(self):
@@ -143,29 +159,65 @@ class ResXhighPo:
 
     # ------------------------------------------------------------ geometry (um)
 
+    def pitch_um(self):
+        """Distance between the left edges of neighbouring segments: w and the
+        precision resistor spacing (poly.2)."""
+        return round(self.w_um + mimrules.rules()["precision_res_space_um"], 6)
+
+    def width_um(self):
+        """The drawn width of all segments side by side."""
+        return round(self.segments * self.w_um + (self.segments - 1) * mimrules.rules()["precision_res_space_um"], 6)
+
+    def height_um(self):
+        """The drawn height: the body and both contacts."""
+        return round(self.body_length_um() + 2 * self.contact_length_um(), 6)
+
     def boxes(self, x_um=0.0, y_um=0.0):
-        """(Magic layer, x1, y1, x2, y2) of the body and the two contacts, um,
-        with the body's lower left corner at (x_um, y_um): body, lower
-        contact (R1), upper contact (R2)."""
+        """(Magic layer, x1, y1, x2, y2) of the bodies and contacts, um, with
+        the first body's lower left corner at (x_um, y_um): for each segment
+        left to right its body, lower contact and upper contact (one segment:
+        body, lower contact (R1), upper contact (R2))."""
         lb = self.body_length_um()
         lc = self.contact_length_um()
-        x2 = x_um + self.w_um
-        return [
-            (mimrules.UHRPOLY, x_um, y_um, x2, y_um + lb),
-            (mimrules.XPC, x_um, y_um - lc, x2, y_um),
-            (mimrules.XPC, x_um, y_um + lb, x2, y_um + lb + lc),
-        ]
+        out = []
+        for i in range(self.segments):
+            x1 = round(x_um + i * self.pitch_um(), 6)
+            x2 = round(x1 + self.w_um, 6)
+            out += [
+                (mimrules.UHRPOLY, x1, y_um, x2, round(y_um + lb, 6)),
+                (mimrules.XPC, x1, round(y_um - lc, 6), x2, y_um),
+                (mimrules.XPC, x1, round(y_um + lb, 6), x2, round(y_um + lb + lc, 6)),
+            ]
+        return out
+
+    def strap_boxes(self, x_um=0.0, y_um=0.0):
+        """(li, x1, y1, x2, y2) of the straps that join the segments in
+        series, each over the two contacts that it joins and the space
+        between them: segments 1 and 2 at the top, 2 and 3 at the bottom, and
+        so on. None for one segment."""
+        b = self.boxes(x_um, y_um)
+        out = []
+        for i in range(self.segments - 1):
+            k = 2 if i % 2 == 0 else 1          # upper contacts, then lower ones
+            left, right = b[3 * i + k], b[3 * (i + 1) + k]
+            out.append((mimrules.LI, left[1], left[2], right[3], right[4]))
+        return out
+
+    def end_boxes(self, x_um=0.0, y_um=0.0):
+        """{"R1": the first segment's lower contact, "R2": the last segment's
+        far end} as (x1, y1, x2, y2) in um."""
+        b = self.boxes(x_um, y_um)
+        last = b[-1] if self.segments % 2 else b[-2]
+        return {"R1": tuple(b[1][1:]), "R2": tuple(last[1:])}
 
     def paint(self, tcl, x_um=0.0, y_um=0.0):
-        """Paint the resistor into a chitank.magic.Tcl with the body's lower
-        left corner at (x_um, y_um); no labels. Returns the ends' boxes on li:
-        {"R1": the lower contact, "R2": the upper one}."""
-        out = {}
-        for (layer, x1, y1, x2, y2), key in zip(self.boxes(x_um, y_um), (None, "R1", "R2")):
+        """Paint the resistor into a chitank.magic.Tcl with the first body's
+        lower left corner at (x_um, y_um); no labels. Returns the ends' boxes
+        on li: {"R1": the first segment's lower contact, "R2": the last
+        segment's far end}."""
+        for layer, x1, y1, x2, y2 in self.boxes(x_um, y_um) + self.strap_boxes(x_um, y_um):
             tcl.box(layer, x1, y1, x2, y2)
-            if key:
-                out[key] = (x1, y1, x2, y2)
-        return out
+        return self.end_boxes(x_um, y_um)
 
     def draw(self):
         """Magic Tcl for the resistor alone, ports R1 and R2 on li."""
@@ -175,12 +227,22 @@ class ResXhighPo:
         t.port("R2", mimrules.LI, *ends["R2"], 2)
         return t
 
+    def device_lines(self, ends=("R1", "R2"), sub="SUB", prefix="XR", joint="J"):
+        """The instance lines of the segments, as Magic extracts them: one
+        device per segment, in series from ends[0] to ends[1] through the
+        joints <joint>1 .. <joint><segments - 1>, the third terminal sub;
+        instances <prefix>1 .. <prefix><segments>."""
+        nets = [ends[0]] + [f"{joint}{i}" for i in range(1, self.segments)] + [ends[1]]
+        w = f" w={self.w_um:g}" if self.device == mimrules.XHIGH_PO_DEVICE else ""
+        return [f"{prefix}{i + 1} {a} {b} {sub} {self.device} l={self.l_um:g}{w}"
+                for i, (a, b) in enumerate(zip(nets, nets[1:]))]
+
     def schematic(self):
         """SPICE schematic of the cell, written from its parameters, apart from the layout."""
-        return (f"* {self.name}: {mimrules.XHIGH_PO_DEVICE} w={self.w_um:g} l={self.l_um:g} um\n"
+        segs = f", {self.segments} segments in series" if self.segments > 1 else ""
+        return (f"* {self.name}: {mimrules.XHIGH_PO_DEVICE} w={self.w_um:g} l={self.l_um:g} um{segs}\n"
                 "* written by chitank.primitives.res_xhigh_po from the cell's parameters; the\n"
                 "* third terminal is the substrate under the body, tied by the level above\n"
                 f".subckt {self.name} {' '.join(self.ports)}\n"
-                f"XR1 R1 R2 SUB {self.device} l={self.l_um:g}"
-                + (f" w={self.w_um:g}" if self.device == mimrules.XHIGH_PO_DEVICE else "") + "\n"
-                ".ends\n")
+                + "".join(line + "\n" for line in self.device_lines())
+                + ".ends\n")

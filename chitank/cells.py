@@ -9,6 +9,7 @@ from pathlib import Path
 
 from chitank import tech
 from chitank.primitives import ParameterError
+from chitank.primitives.bias_devices import BiasDevices
 from chitank.primitives.mim import MimCap
 from chitank.primitives.mim_bank import MimBank
 from chitank.primitives.mirror import Mirror
@@ -27,6 +28,7 @@ PRIMITIVES[VaractorPair.primitive] = VaractorPair
 PRIMITIVES[PnpGroup.primitive] = PnpGroup
 PRIMITIVES[Pnp.primitive] = Pnp
 PRIMITIVES[Tile.primitive] = Tile
+PRIMITIVES[BiasDevices.primitive] = BiasDevices
 TOP_KEYS = {"kit", "cell"}
 
 

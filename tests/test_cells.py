@@ -15,10 +15,13 @@ SIGNOFF_TOML = ROOT / "signoff" / "primitives.toml"
 
 def test_real_cells_load():
     cells = load(CELLS_TOML)
-    spirals = [c for c in cells if isinstance(c, SquareSpiral)]
-    assert len(spirals) >= 4
+    # the spirals of the library, alone or in a tile, square and octagonal
+    spirals = [c.spiral if c.primitive == "tile" else c for c in cells
+               if c.primitive == "tile" or c.primitive.startswith("spiral_")]
+    assert len(spirals) >= 5
+    assert any(isinstance(c, SquareSpiral) for c in spirals)
     assert min(c.n for c in spirals) == 2 and max(c.n for c in spirals) == 4
-    assert min(c.w_um for c in spirals) == 6 and max(c.w_um for c in spirals) == 15
+    assert min(c.w_um for c in spirals) == 6 and max(c.w_um for c in spirals) == 12
     assert min(c.dout_um for c in spirals) == 150 and max(c.dout_um for c in spirals) == 300
 
 

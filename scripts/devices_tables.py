@@ -4,12 +4,14 @@ Reads the figures that the benches printed ("name = value" lines of each
 run's command.log) under a spec folder of `signoff run` or `signoff sim`:
 
     build/venv/bin/python scripts/devices_tables.py SPEC_DIR [STD_SPEC_DIR]
+    build/venv/bin/python scripts/devices_tables.py --bias SPEC_DIR
 
 SPEC_DIR is build/signoff/primitives/spec after `signoff run
 signoff/primitives.toml` (benches pairn, pairp, gmid, varactor, mirror);
 STD_SPEC_DIR, if given, is the spec folder of `signoff sim
 signoff/primitives.toml gmidstd` (the standard-Vt devices for comparison). A
 bench folder, corner or figure missing is an error: nothing is left blank.
+With --bias it prints the bias devices' table alone (benches res and pnp).
 """
 import re
 import sys
@@ -110,7 +112,20 @@ def mirror(spec):
     return main + "\n\n" + table(["tt mismatch sample", "ratio"], rows)
 
 
+def bias(spec):
+    res, pnp = by_corner(spec, "res"), by_corner(spec, "pnp")
+    rows = [[k, u] + [f"{get(res[c], k, 'res/' + c):.4g}" for c in CORNERS]
+            for k, u in (("r_a_kohm", "kohm"), ("r_b_kohm", "kohm"))]
+    rows += [[k, u] + [f"{get(pnp[c], k, 'pnp/' + c):.4g}" for c in CORNERS]
+             for k, u in (("vbe1_v", "V"), ("vbe8_v", "V"), ("dvbe_mv", "mV"), ("dvbe_ideal_mv", "mV"),
+                          ("dvbe_err_pct", "%"), ("temp_c", "C"))]
+    return table(["figure", "unit"] + list(CORNERS), rows)
+
+
 def main(argv):
+    if len(argv) == 2 and argv[0] == "--bias":
+        print(bias(argv[1]))
+        return 0
     if len(argv) not in (1, 2):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2

@@ -14,8 +14,9 @@ stack (`chitank/tech.py`, `chitank/stack.py`), the primitives in
 `chitank/primitives/` (square and octagonal met5 spirals, the slotted met1
 shield, MOS devices, guard rings, the MIM capacitor, the xhigh_po resistor, the
 MIM switched bank, the cross-coupled pairs, the cap_var_lvt varactor pair, the
-current mirror, the pnp_05v5 group), the inductor model (`chitank/inductor/`), the layout checks
-(`chitank/check/`: the spiral read-back, the shield), the benches
+current mirror, the pnp_05v5 group, the bias's devices, the tile test cell), the
+inductor model (`chitank/inductor/`), the layout checks
+(`chitank/check/`: the spiral read-back, the shield, the guard rings), the benches
 (`chitank/bench/`) and the primitives' test cells
 (`designs/primitives/cells.toml`), clean in DRC, LVS and extraction and signed
 off by `signoff/primitives.toml`. Everything not built yet, or not met, is a row

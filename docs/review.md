@@ -39,7 +39,7 @@ with the kit's tt models), not signed-off blocks; none runs at a process corner.
 | R2 | Greenhouse's sum over parallel segment pairs alone reads an octagon about a third below Mohan, so the locked 20% agreement row could never pass. | tests/test_greenhouse.py: `test_octagon_mohan_and_greenhouse_within_20_percent` (octagon n 3, w 10, s 2, dout 250 um, from the geometry function), `test_octagon_parallel_pairs_alone_read_low` (the parallel-pairs-only sum of the same octagon at least 10% below the full sum), the closed square loop against Grover's closed form, and the inclined filaments against Grover's form for filaments meeting at a point; run M1 (model bench) on the five square test cells; run M2 on the ten cells, with three octagons read back from their Magic-drawn GDS (tests/test_check_spiral.py `test_magic_octagon_reads_back_equal` too) | `make test` on 2026-12-25: all pass; octagon: Mohan 3.567 nH, Greenhouse 3.368 nH of the turns, 5.9% apart; parallel pairs alone give 2.572 nH, 28% below Mohan (one-off computation with the test's own sum, 2026-12-25); M1: l_disagree_pct = 6.003% (at most 20), every corner; M2: 8.971%, worst cell spiral_octagon_n2_w12_s2_d150 | met (M1, M2, tests) |
 | R3 | The "one turn removed" fault, set in the schematic, never reached the layout, so it could fail nothing. | read-back part: tests/test_check_spiral.py (each Magic-built square cell and two KLayout-drawn octagons read back equal to the generator; s one grid step off, a segment end one grid step off, a missing or second marker, a met5 bridge between two turns, an extra island each reported or refused); tests/test_bench_model.py `test_layout_differing_from_its_cell_fails`; run M1 reads every cell back before modelling it. Fault part: fault run one_turn_removed (spec:band_low fails) | `make test` on 2026-12-25: all pass; M1: all five cells read back equal to their parameters | read-back met (tests, M1); the fault waits for the VCO (chitank:fault:one_turn_removed) |
 | R4 | The swing cross-check used the peak amplitude, (4/pi) Itail Rp, for a peak-to-peak figure: off by 2. | swing cross-check test at a current-limited point against (8/pi) Itail Rp | - | not built yet (tune bench; vco:spec:swing) |
-| R5 | With the NMOS pair's ring deleted, a check that only proves the rings it finds closed still passes. | guard-ring fault run (rings derived from the devices in the GDS); test cases: one ring missing, one open by one contact pitch, all present | - | not built yet (chitank:check:guard_ring, chitank:fault:guard_ring_deleted) |
+| R5 | With the NMOS pair's ring deleted, a check that only proves the rings it finds closed still passes. | guard-ring fault run (rings derived from the devices in the GDS); test cases: one ring missing, one open by one contact pitch, all present | chitank/check/guard_ring.py derives the rings from the devices found in the GDS. Run G2 (`signoff run signoff/primitives.toml` on the tree of 0353bb1, 2026-12-25, *devices datasheet*, section 6): fault guard_ring_deleted (the tile test cell without its NMOS pair's ring) caught, the check printing "no p+ ring round the NMOS group", and the clean copy passing. tests/test_check_guard_ring.py: every cell of the library built from source passes; tile cases built from the generators (`test_all_rings_present_passes`, `test_ring_deleted_fails`, `test_ring_open_by_one_contact_pitch_fails`, `test_ring_conductor_open_by_one_contact_pitch_fails`, `test_open_search_limit`, `test_cut_dropped_fails_and_one_step_closer_passes`): all rings present (passes), the NMOS ring deleted, a PMOS well without its n+ ring, a ring cut by one contact pitch (0.34 um) in diffusion, li or metal1, a break of 5 um reported open and of 5.005 um missing, one tap contact or mcon removed | met in the primitives (G2, tests); the fault is not yet planted in the VCO (chitank:fault:guard_ring_deleted) |
 | R6 | A code that rings down after a hard kick passes the band rows; failing the run on no oscillation turns the tail fault into a crash; no bench showed the bias leaving zero current. | test cases: tail current 0; loop gain 0.9 after a hard kick; the reference with its start-up path cut (powerup_vpp fails) | - | not built yet (vco:spec:powerup_swing; issue 6 case 3 adds a slow-ramp bias bench) |
 | R7 | overlap_mhz is wrong or empty at the band edges (holes straddling an edge, gaps wholly outside, one spanning code). | test cases: hole straddling 2.40, hole straddling 2.48, gap wholly outside (passes), one spanning code, codes out of frequency order | - | not built yet (vco:spec:band_overlap) |
 | R8 | Start-up gain at the middle code and pushing at the VTUNE ends are read where they are not worst. | a test in which the middle code is not the worst and the figure reports the worst | - | not built yet (vco:spec:startup_gain, vco:spec:pushing) |
@@ -58,7 +58,7 @@ goes into its pending row (each rule is appended to that row's reason in signoff
 
 | case | in short | what was run | result | state |
 |---|---|---|---|---|
-| 1 | The closed met1 guard ring round the tile is a shorted secondary round the spiral; extraction has no magnetic coupling and no bench sees it. | D1: spiral 4.8 nH, 7 ohm; ring 1.8 nH, 45 ohm; K = 0.204; ac at 2.44 GHz, ring open, closed, and closed only through a p+ bridge under a metal gap | the closed ring adds 1.37 ohm and cuts Q by 17.3%: the case holds, a little worse than the issue's 15%; with 8 squares of p+ under a met1 and li gap the loss is 0.87% | not built yet (guard_ring generator and check) |
+| 1 | The closed met1 guard ring round the tile is a shorted secondary round the spiral; extraction has no magnetic coupling and no bench sees it. | D1: spiral 4.8 nH, 7 ohm; ring 1.8 nH, 45 ohm; K = 0.204; ac at 2.44 GHz, ring open, closed, and closed only through a p+ bridge under a metal gap | the closed ring adds 1.37 ohm and cuts Q by 17.3%: the case holds, a little worse than the issue's 15%; with 8 squares of p+ under a met1 and li gap the loss is 0.87% | built: the tile test cell tile_square_n3_w10_s2_d250_pgs_nfet_w5_l0p15_nf4_d1_abba holds the tile ring with one gap in li and metal1, 8.62 squares of p+ between the last contacts (guard-ring check on the cell built by `make primitives`, 2026-12-25), signed off in run G2; tests/test_check_guard_ring.py: the tile ring's metal closed reported as a loop round the spiral, its diffusion open, 7.99 squares refused and 8 passing, a gap bridged on metal2 through via1 reported as a loop; the VCO's own tile waits for the VCO |
 | 2 | Extraction puts all the spiral's shunt capacitance on one output, so the simulated resonance is low and the outputs falsely unbalanced. | S1's extracted netlist of spiral_square_n3_w12_s2_d300 read; D2: tank 4.8 nH in 4 sections, 0.88 pF, 0.35 pF of spiral capacitance lumped, spread, or absent | S1 puts 355.8 fF on net A and 2.3 fF on net B; D2: lumped reads 59.2 MHz (2.46%) below spread, \|V(P)\|/\|V(N)\| = 0.83; 4 sections read 4.4 MHz below 16 | not built yet (the driver's substitution) |
 | 3 | Start-up is shown only by a 10 ns ramp, whose coupling can start a bias whose own start-up path does not work. | no run (bias not built); arithmetic i = C dV/dt | 50 fF x 1.8 V / 10 ns = 9 uA; over 1 ms, 0.09 nA | not built yet (chitank:vco:bias) |
 | 4 | The tuning range has no allowance for error in L, leads included. | A4 | with L 5% high the top edge falls to 2.420 GHz; with L 5% low the bottom edge rises to 2.462 GHz; the tuning needed grows from fmax/fmin 1.120 to 1.177, about 10 codes at 40 MHz each before overlap: 3 bits at 40 MHz per code no longer cover; 4 bits, or 3 bits with at least 50 MHz per code | not built yet (chitank:primitive:mim_bank) |

@@ -92,6 +92,22 @@ cores at the same time, so the test step's time is an upper figure.
 | signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | s |
 | total | | 323 | s |
 
+### After issue 10 (guard-ring check and fault, tile test cell, bias devices)
+
+Run: `bash .ci/run` on a fresh clone of commit 52b0964, empty HOME, 2026-12-25,
+held to 2 cores with `taskset -c 0,1`; exit 0, CI PASS. Step times as `.ci/run`
+printed them; no other run shared the machine.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 8 | s |
+| test | `make test`: 1406 passed, 8 xfailed (the guard-ring check on every library cell built from source and on its tile cases, the bias devices' Magic builds, extractions and benches) | 338 | s |
+| build-primitives | `make primitives`: 12 cells (3 spirals, 1 shielded spiral, the tile, 2 MIM banks, 2 pairs, the varactor pair, the mirror, the bias devices) | 6 | s |
+| build-vco | `make vco`: not drawn yet | 0 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: drc, lvs, pex of 12 cells, lock, spec (the issue 9 benches and res, pnp at 3 corners, the mirror's 10 mismatch samples), the faults shield_slots_filled and guard_ring_deleted (7 s together) | 100 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 0 | s |
+| total | | 452 | s |
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -100,10 +116,10 @@ keep the plan's estimate and say so.
 
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
-| build and tests | - | 4 min | 223 s (install, test, builds; after issue 9, with other runs on the machine) | measured, this page |
-| primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 100 s for 12 cells with the model, bank, pair, gm/Id, varactor and mirror benches and the shield fault (issue 9); 31 s (issue 8) | measured, this page |
+| build and tests | - | 4 min | 352 s (install, test, builds; after issue 10) | measured, this page: over the plan's 4 min, inside the total |
+| primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 100 s for 12 cells with every bench and both faults (issue 10); 100 s (issue 9); 31 s (issue 8) | measured, this page |
 | vco DRC, LVS, pex | - | 3 min | - | not built yet |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
-| faults with rebuilds | 6 + 3 | 5 min | 6 s for shield_slots_filled on the primitives | the VCO's faults not built yet |
-| total | | about 37 min of the 60 | 323 s (after issue 9) | |
+| faults with rebuilds | 6 + 3 | 5 min | 7 s for shield_slots_filled and guard_ring_deleted on the primitives | the VCO's faults not built yet |
+| total | | about 37 min of the 60 | 452 s (after issue 10) | |

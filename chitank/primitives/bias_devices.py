@@ -37,7 +37,7 @@ high; ff -40 C, res low), give
     ss        57.44      6.298     0.6163    68.45     10.73 + 10.87 = 21.60
     ff        42.50      4.674     0.8473    42.52     19.94 + 9.10 = 29.04
 
-(the sums by hand): the resistors follow the kit's sheet resistance corners,
+(the sums are the two quotients of each row added): the resistors follow the kit's sheet resistance corners,
 2000 +- 300 ohm/sq (parameters_res_high and _low), and not the temperature:
 ngspice applies no tc1 or tc2 to the kit's body resistor, whose r is an
 expression of node voltages (google/skywater-pdk issue 169; the listed

@@ -101,6 +101,22 @@ def default_width_um():
 
 # ------------------------------------------------------------------ the ring
 
+def ring_round_nm(kind, bbox_nm, clear_nm, port="B"):
+    """A GuardRing of kind ("p" or "n") whose hole clears the box bbox_nm
+    (x0, y0, x1, y1, nm) by clear_nm on every side, its port named port: the
+    ring that chitank.primitives.mos, pair and mirror draw round a device."""
+    x0, y0, x1, y1 = bbox_nm
+    return GuardRing(kind, (x1 - x0 + 2 * clear_nm) / 1000.0, (y1 - y0 + 2 * clear_nm) / 1000.0,
+                     port=port, x0=(x0 - clear_nm) / 1000.0, y0=(y0 - clear_nm) / 1000.0)
+
+
+def bbox_of_shapes_nm(shapes):
+    """Bounding box (x0, y0, x1, y1, nm) of (layer, box, role) shapes."""
+    boxes = [b for _l, b, _r in shapes]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
 class GuardRing:
     """Tap ring of kind "p" or "n", w_um wide, round the inner box
     (x0, y0)..(x0 + inner_w, y0 + inner_h) in um.

@@ -78,7 +78,7 @@ middle to the ends (8.6 squares a half at the kit's 0.125 ohm/sq), where the
 outer outputs' current at gm/Id 9.3 per volt (ss). A wider metal1 bus below
 the row was not taken: it puts the ring's taps past the latch-up rule's reach.
 signoff extracts capacitance alone, so the bench's ratio does not hold that
-drop; tests/test_mirror.py bounds it at 1 mV by hand. The tile feeds S from
+drop; tests/test_mirror.py bounds it at 1 mV (I R / 2 from the plate's squares). The tile feeds S from
 its VDD rail onto the plate, at its middle or along its length.
 
 Rules are read by command from the kit's Magic technology file, drc section,
@@ -97,7 +97,7 @@ from pathlib import Path
 from chitank import tech
 from chitank.magic import Tcl
 from chitank.primitives import ParameterError, name_part
-from chitank.primitives.guard_ring import LOCALI, METAL1, VIALI, GuardRing
+from chitank.primitives.guard_ring import LOCALI, METAL1, VIALI, bbox_of_shapes_nm, ring_round_nm
 from chitank.primitives.mos import POLY, POLYCONT, Mos, _count
 from chitank.primitives.pair import METAL2, VIA1, pair_rules
 
@@ -376,18 +376,14 @@ class Mirror:
         return {"IN": boxes["IN bus"], "OUT": boxes["OUT bus"], "S": boxes["S plate"]}
 
     def bbox_nm(self):
-        boxes = [b for _l, b, _r in self.shapes_nm()]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return bbox_of_shapes_nm(self.shapes_nm())
 
     def ring(self):
         """The guard ring: diff/tap.3 (and the li, metal1 and poly-to-tap
         spacings) clear of everything the mirror draws; port B."""
         r = pair_rules()
         cl = _nm(max(r["diff_space_um"], r["poly_tap_space_um"], r["li_space_um"], r["met1_space_um"]))
-        x0, y0, x1, y1 = self.bbox_nm()
-        return GuardRing(self.ring_kind, (x1 - x0 + 2 * cl) / 1000.0, (y1 - y0 + 2 * cl) / 1000.0,
-                         port="B", x0=(x0 - cl) / 1000.0, y0=(y0 - cl) / 1000.0)
+        return ring_round_nm(self.ring_kind, self.bbox_nm(), cl)
 
     # ------------------------------------------------------------ Magic
 

@@ -77,7 +77,7 @@ from functools import lru_cache
 from chitank import tech
 from chitank.magic import Tcl
 from chitank.primitives import ParameterError, name_part
-from chitank.primitives.guard_ring import LOCALI, METAL1, VIALI, GuardRing
+from chitank.primitives.guard_ring import LOCALI, METAL1, VIALI, bbox_of_shapes_nm, ring_round_nm
 from chitank.primitives.mos import POLY, POLYCONT, Mos, _count, mos_rules
 
 METAL2 = "metal2"
@@ -272,18 +272,14 @@ class Pair:
         return {"OUTP": boxes["OUTP bus"], "OUTN": boxes["OUTN bus"], "S": boxes["S bus"]}
 
     def bbox_nm(self):
-        boxes = [b for _l, b, _r in self.shapes_nm()]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return bbox_of_shapes_nm(self.shapes_nm())
 
     def ring(self):
         """The guard ring: diff/tap.3 (and the li, metal1 and poly-to-tap
         spacings) clear of everything the pair draws; port B."""
         r = pair_rules()
         cl = _nm(max(r["diff_space_um"], r["poly_tap_space_um"], r["li_space_um"], r["met1_space_um"]))
-        x0, y0, x1, y1 = self.bbox_nm()
-        return GuardRing(self.ring_kind, (x1 - x0 + 2 * cl) / 1000.0, (y1 - y0 + 2 * cl) / 1000.0,
-                         port="B", x0=(x0 - cl) / 1000.0, y0=(y0 - cl) / 1000.0)
+        return ring_round_nm(self.ring_kind, self.bbox_nm(), cl)
 
     # ------------------------------------------------------------ Magic
 

@@ -242,11 +242,11 @@ VTUNE is stepped from 0 to each corner's VDD in the same number of points; the f
 ## 5. Notes and second computations
 
 - The pairs' g_diff against -gm / 2 and (gds - gm) / 2 from the op point's gm and gds, an
-  ngspice op of the kit's devices by hand, and the capacitance: tests/test_bench_pair.py.
+  ngspice op of the kit's devices written in the test, and the capacitance: tests/test_bench_pair.py.
   The PMOS pair's -gm / 2 reads 11% more negative than g_diff (its gds is 8.6% of gm at
   L 0.35 um): a listed xfail there; g_diff follows (gds - gm) / 2.
 - The varactor's C at VTUNE = VDD and at VTUNE = 0 against the kit's model text
-  (sky130_fd_pr__cap_var_lvt's expressions with the tt corner's parameters) by hand, on
+  (sky130_fd_pr__cap_var_lvt's expressions with the tt corner's parameters, evaluated by the test), on
   the schematic netlist with P and N at 0.9 V: 180.7 fF at VDD, 363.1 fF at 0 V, both
   within 2% of the bench (tests/test_bench_varactor.py). The extracted cell reads 242.0 fF
   at VDD and 420.3 fF at 0 V at tt (run D1, P and N at 0.665 V), where the schematic at
@@ -262,7 +262,7 @@ VTUNE is stepped from 0 to each corner's VDD in the same number of points; the f
   VSD 0.25 V against a second hand-written ngspice run of the kit's devices.
 - The S plate of the mirror: the first draw's 0.5 um metal1 S bus would drop 40 mV along
   the 431 um row, a third of the outer outputs' current; the metal2 plate over the row
-  drops 0.81 mV (tests/test_mirror.py, by hand). signoff extracts no wire resistance, so
+  drops 0.81 mV (tests/test_mirror.py, I R / 2 from the plate's squares). signoff extracts no wire resistance, so
   run D1's ratio holds neither.
 - The tail headroom at ss, 0.269 V, leaves the mirror 19 mV over the bench's 0.25 V; the
   mirror's vsd_95_v is 0.21 V at ss.
@@ -304,13 +304,13 @@ build/signoff/primitives/spec` from run G2's bench outputs:
 | res_a_typical | 49 to 51 kohm, tt | 49.99 | tt | met |
 | res_b_typical | 5.39 to 5.61 kohm, tt | 5.498 | tt | met |
 
-Second computations: R_A and R_B against the kit's sheet and end resistance by hand
+Second computations: R_A and R_B against the kit's sheet and end resistance in closed form
 within 2% (tests/test_bench_res.py); dVBE against (k T / q) ln 8 within 3% at -40, 27 and
 125 C, and the VBEs against a hand-written deck (tests/test_bench_pnp.py).
 
 Notes:
 
-- The reference that these devices make, VBE1 / R_A + dVBE / R_B, from the table by hand:
+- The reference that these devices make, VBE1 / R_A + dVBE / R_B, computed from the table:
   14.81 + 9.98 = 24.8 uA at tt, 10.73 + 10.87 = 21.6 uA at ss (-13%), 19.94 + 9.10 =
   29.0 uA at ff (+17%). The sum is meant flat over temperature (design review R12); over
   process it moves with R, whose sheet resistance the kit spreads by 15% at its resistor

@@ -20,9 +20,10 @@ Placement (um on the kit's 5 nm grid):
 - the pair's ring stands CLEARANCE_UM east of everything the spiral draws
   (turns, leads, the B stack and the shield's spine, read from the spiral's
   Magic Tcl), so at least CLEARANCE_UM from its outer turn; its centre is
-  within one grid step of y = 0, the spiral's centre. CLEARANCE_UM is the
-  20 um that issue 10, item 2 gives as the spacing that keeps the pair out
-  of the spiral's field; no field computation here sets it;
+  within one grid step of y = 0, the spiral's centre. CLEARANCE_UM, 20 um,
+  is a stated choice for this test cell, meant to keep the pair out of the
+  spiral's near field; no field computation here sets it (issue 10, item 2
+  asks only for a pair in its ring beside the spiral);
 - the tile ring's inner box is the bounding box of the spiral's drawing and
   the pair's ring grown by the largest of the spacings diff/tap.3, poly.5,
   li.3 and met1.2 (the rules that Pair.ring() keeps round the pair, read by
@@ -63,7 +64,7 @@ from chitank.primitives.pair import Pair, pair_rules
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 
 SHAPES = {"square": SquareSpiral, "octagon": OctagonSpiral}
-CLEARANCE_UM = 20.0  # pair's ring to everything the spiral draws (issue 10, item 2)
+CLEARANCE_UM = 20.0  # pair's ring to everything the spiral draws: a stated choice (module docstring)
 PORTS = ["A", "B", "OUTP", "OUTN", "S", "VSS"]
 _UM = r"(-?\d+\.\d+)um"
 

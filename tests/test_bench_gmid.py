@@ -1,6 +1,6 @@
 """chitank.bench.gmid, the gm/Id bench: second computations (Id/W and gm/Id
 of one nfet and one pfet at one bias against an ngspice op of a single kit
-device by hand, the deck written here) and its refusals (no header or
+device, the deck written here) and its refusals (no header or
 netlist, a deck that ngspice refuses, a table garbled, short or with the
 wrong header, a point outside the sweep, fingers of two sizes), each a
 non-zero exit with its message."""
@@ -67,7 +67,7 @@ def bench_cli(args, env_over):
 # ------------------------------------------------------------ second computations
 
 def hand_op(tmp_path, kind, vgs_v, vds_v, w_um=5.0, l_um=0.15):
-    """ngspice op of one kit device by hand (source and body at 0, or at VDD
+    """ngspice op of one kit device, a deck written in the test (source and body at 0, or at VDD
     for the pfet): Id (A) and gm (S)."""
     model = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}[kind]
     if kind == "nfet":
@@ -76,7 +76,7 @@ def hand_op(tmp_path, kind, vgs_v, vds_v, w_um=5.0, l_um=0.15):
         bias = (f"VS s 0 {VDD_V:g}\nVG g 0 {VDD_V - vgs_v:g}\nVD d 0 {VDD_V - vds_v:g}\n"
                 f"XM1 d g s s {model} W={w_um:g} L={l_um:g} nf=1 m=1\n")
     deck = tmp_path / f"hand_{kind}.sp"
-    deck.write_text(f"* one {kind} by hand\n.lib {kit_lib()} tt\n.temp 27\n{bias}"
+    deck.write_text(f"* one {kind}, written in the test\n.lib {kit_lib()} tt\n.temp 27\n{bias}"
                     ".control\nset num_threads=1\nop\n"
                     f"let gm_s = @m.xm1.m{model}[gm]\nlet id_a = abs(i(vd))\nprint gm_s id_a\n.endc\n.end\n")
     out = run_ngspice(deck)

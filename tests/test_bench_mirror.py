@@ -1,7 +1,7 @@
 """chitank.bench.mirror, the tail mirror's bench: second computations on the
 schematic netlists, the kit's tt models, no mismatch (the ratio at matched
 VSD against the drawn W ratio, and both ratios against a second ngspice run
-of the kit's devices written by hand), the parse of a saved output, and its
+of the kit's devices written in the test), the parse of a saved output, and its
 refusals (no netlist, a deck that ngspice refuses, an output with a value
 missing or garbled, ports or devices that are not a mirror's, a garbled
 VSD or VDD), each a non-zero exit with its message."""
@@ -94,7 +94,7 @@ def hand_run(tmp_path, cell, vsd_v):
     deck = tmp_path / "hand.sp"
     w, l_, nf, n = cell.w_um, cell.l_um, cell.nf, cell.ratio
     deck.write_text(
-        f"* mirror by hand\n.lib {kit_lib()} tt\n.temp 27\n"
+        f"* mirror, written in the test\n.lib {kit_lib()} tt\n.temp 27\n"
         f"VDD vdd 0 {VDD_V:g}\nXD g g vdd vdd {cell.model} W={w:g} L={l_:g} nf=1 m={nf}\n"
         f"XO o g vdd vdd {cell.model} W={w:g} L={l_:g} nf=1 m={n * nf}\n"
         f"IREF g 0 {bench.IIN_A:g}\nVO o 0 {VDD_V - vsd_v:.9g}\n"
@@ -112,7 +112,7 @@ def hand_run(tmp_path, cell, vsd_v):
 
 def test_ratios_against_a_run_by_hand(lib_run, tmp_path):
     """The bench's ratio at the held VSD, at matched VSD and the diode's VSD
-    agree with the deck written by hand within 0.1% (1 mV)."""
+    agree with the deck written in the test within 0.1% (1 mV)."""
     cell, f, _log = lib_run
     hand = hand_run(tmp_path, cell, VSD_V)
     assert f["ratio"] == pytest.approx(hand["r_held"], rel=1e-3)

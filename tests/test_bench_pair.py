@@ -1,6 +1,6 @@
 """chitank.bench.pair, the cross-coupled pairs' bench: second computations on
 the schematic netlists (the ac conductance against -gm / 2 from the
-operating point, gm against an ngspice op of the kit's device by hand, the
+operating point, gm against an ngspice op of the kit's device written in the test, the
 tail's split) and its refusals (no netlist, a deck that ngspice refuses, an
 output with a value missing, garbled or unbalanced, ports or devices that are
 not a pair's), each a non-zero exit with its message."""
@@ -89,10 +89,10 @@ def test_conductance_is_gds_less_gm_over_2(which, nfigs, pfigs):
 
 
 def hand_op(tmp_path, model, fingers, vs_v, vb_v, vg_v, vd_v, w_um=5, l_um=0.15):
-    """ngspice op of one side by hand: the kit's device, m = fingers, with
+    """ngspice op of one side, a deck written in the test apart from the bench: the kit's device, m = fingers, with
     its source, body, gate and drain at the voltages given: gm and |Id|."""
     deck = tmp_path / "hand_op.sp"
-    deck.write_text(f"* one side by hand\n.lib {kit_lib()} tt\n.temp 27\n"
+    deck.write_text(f"* one side, written in the test\n.lib {kit_lib()} tt\n.temp 27\n"
                     f"VS s 0 {vs_v:.9g}\nVB b 0 {vb_v:.9g}\nVG g 0 {vg_v:.9g}\nVD d 0 {vd_v:.9g}\n"
                     f"XM1 d g s b {model} W={w_um:g} L={l_um:g} nf=1 m={fingers}\n"
                     ".control\nset num_threads=1\nop\n"

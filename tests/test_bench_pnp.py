@@ -1,7 +1,7 @@
 """chitank.bench.pnp, the dVBE bench of the 1:8 pnp group: second
 computations (dVBE against (k T / q) ln 8 at the corner's temperature within
 3%, at 27 C and, with headers written here, at -40 and 125 C; the bench's
-VBEs against a deck of the kit's devices written by hand), the group picked
+VBEs against a deck of the kit's devices written in the test), the group picked
 out of the bias's devices and out of Magic's extraction of them, the parse
 of saved outputs, and the refusals (no netlist, ports that hold no group, a
 header at another temperature or of another kit, outputs with a value
@@ -118,7 +118,7 @@ def test_vbes_against_a_deck_by_hand(lib_run, tmp_path):
     cell, f, _log = lib_run
     model = cell.group.model
     deck = tmp_path / "hand.sp"
-    deck.write_text(f"* pnp by hand\n.lib {kit_lib()} tt\n.temp 27\n"
+    deck.write_text(f"* pnp, written in the test\n.lib {kit_lib()} tt\n.temp 27\n"
                     f"XQ1 0 0 e1 {model}\nXQ8 0 0 e8 {model} m=8\nI1 0 e1 dc 10u\nI8 0 e8 dc 10u\n"
                     ".control\nset num_threads=1\nop\nlet vbe1 = v(e1)\nlet vbe8 = v(e8)\nprint vbe1 vbe8\n"
                     ".endc\n.end\n")

@@ -1,5 +1,5 @@
 """chitank.bench.res, the resistors' bench: a second computation on the
-bias's devices (the kit's sheet and head resistance by hand from the kit's
+bias's devices (the kit's sheet and head resistance in closed form from the kit's
 model text and the tt corner's parameters, within 2%), the same figures on
 Magic's extraction and with the ports in another order, the resistors'
 temperature as ngspice simulates the kit's model (a listed xfail), the
@@ -85,7 +85,7 @@ def temperature_terms():
 
 
 def kit_r_ohm(res, temp_c):
-    """R of a resistor of res.segments segments by hand from the kit's model
+    """R of a resistor of res.segments segments in closed form from the kit's model
     text at the tt corner, near zero bias (the voltage terms vanish): per
     segment rs leff / w' (1 + tc1 dT + tc2 dT^2) and two heads
     e / (w' + f) (1 + tc1h dT + tc2h dT^2), w' = weff - c max(d - w, 0),

@@ -1,7 +1,7 @@
 """chitank.bench.varactor, the varactor pair's bench: second computations on
 the library cell's schematic netlist at the kit's tt models (C at both ends of
 VTUNE against the kit's model text evaluated here, the common mode against an
-ngspice op written here), figures() by hand, the parse of a saved output, and
+ngspice op written here), figures() on values set in the test, the parse of a saved output, and
 its refusals (a garbled or short output, a missing log, netlist or variable,
 ports that are not a varactor pair's, a garbled --cm, wrong argument counts),
 each a non-zero exit with its message."""
@@ -223,7 +223,7 @@ def test_common_mode_against_an_op_by_hand(cm_run, header, tmp_path):
     diode-connected sky130_fd_pr__nfet_01v8_lvt W 5 L 0.15 m 32, source and
     body at 0, fed TAIL_A / 2, from an ngspice op written here: within 1 mV."""
     deck = tmp_path / "cm_by_hand.sp"
-    deck.write_text(f"* the common mode by hand\n.include {header}\n"
+    deck.write_text(f"* the common mode, written in the test\n.include {header}\n"
                     "XM d d 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 m=32\n"
                     f"IB 0 d dc {TAIL_A / 2:.9g}\n"
                     ".control\nset num_threads=1\nop\nprint v(d)\n.endc\n.end\n")
@@ -239,7 +239,7 @@ def test_common_mode_without_cm_is_vcm_v(lib_run):
     assert f["vcm_v"] == bench.VCM_V == 0.9
 
 
-# ------------------------------------------------------------ figures() by hand
+# ------------------------------------------------------------ figures() on values set in the test
 
 W = 2 * math.pi * bench.F_HZ
 

@@ -223,7 +223,7 @@ def test_latchup_limit_is_magics(tmp_path):
 @pytest.mark.xfail(strict=True, reason=(
     "chitank.primitives.mos and chitank.primitives.pair take any W that the model's bins hold: a "
     "pfet pair of 40 um fingers (Pair('pfet', 40, 0.15, 56)) is built, and Magic's full DRC marks 47 "
-    "LU.3 errors on it (run by hand in this issue); the latch-up refusal is the mirror's alone"))
+    "LU.3 errors on it (a one-off run while this test was written); the latch-up refusal is the mirror's alone"))
 @pytest.mark.parametrize("make", [lambda: Pair("pfet", 40, 0.15, 56), lambda: Mos("pfet", 40, 0.15, 112)],
                          ids=["pair", "mos"])
 def test_pair_and_mos_refuse_a_row_past_the_latchup_rule(make):

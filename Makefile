@@ -6,6 +6,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := designs/primitives/cells.toml
 PRIM := build/primitives
+VCO := build/vco
+VCO_SCH := designs/vco/vco_bias.sch designs/vco/vco_tail.sch
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
 
 .PHONY: all venv primitives vco signoff signoff-primitives signoff-vco test clean
 
@@ -23,9 +27,17 @@ venv: $(VENV)/done
 primitives: $(VENV)/done
 	$(PY) -m chitank.build $(CELLS) $(PRIM)
 
-# the VCO tile is not drawn yet (signoff/vco.toml has layout = "")
-vco:
-	@echo "vco: not drawn yet; its rows stay on signoff/pending"
+# the VCO's cells: layouts from the generators, netlists from the xschem
+# schematics in batch mode (LVS view); the tile itself is not drawn yet
+vco: $(VENV)/done
+	$(PY) -m chitank.build designs/vco/cells.toml $(VCO)
+	mkdir -p $(VCO)/spice
+	for sch in $(VCO_SCH); do \
+	  xschem -q -x -n -s -r --rcfile designs/vco/xschemrc \
+	    --tcl "set top_subckt 1; set lvs_netlist 1; set netlist_dir $(VCO)/spice" $$sch || exit 1; \
+	  cell=$$(basename $$sch .sch); \
+	  grep -q "^\.subckt $$cell " $(VCO)/spice/$$cell.spice || { echo "xschem wrote no $$cell"; exit 1; }; \
+	done
 
 signoff-primitives: primitives
 	signoff run signoff/primitives.toml

@@ -114,13 +114,17 @@ class Corner:
 
     def table_tail_ma(self):
         """The largest tail that both gm/Id tables cover."""
-        return 2e-3 * min(self.gmid_n[-1][0] * self.w_n_um, self.gmid_p[-1][0] * self.w_p_um)
+        return 0.999 * 2e-3 * min(self.gmid_n[-1][0] * self.w_n_um, self.gmid_p[-1][0] * self.w_p_um)
 
-    def least_tail_ma(self, gain=LOOP_GAIN_MIN, lo_ma=0.2):
-        """The least tail at which the loop gain reaches gain (bisection)."""
-        hi_ma = self.table_tail_ma()
-        if self.loop_gain(hi_ma) < gain:
-            raise BudgetError(f"{self.name}: no tail up to {hi_ma} mA reaches loop gain {gain}")
+    def least_tail_ma(self, gain=LOOP_GAIN_MIN, lo_ma=0.2, step_ma=0.05):
+        """The least tail at which the loop gain reaches gain: a scan in steps,
+        then bisection in the step that crosses it."""
+        top = self.table_tail_ma()
+        hi_ma = lo_ma
+        while self.loop_gain(hi_ma) < gain:
+            lo_ma, hi_ma = hi_ma, hi_ma + step_ma
+            if hi_ma > top:
+                raise BudgetError(f"{self.name}: no tail up to {top:.3g} mA reaches loop gain {gain}")
         for _ in range(60):
             mid = (lo_ma + hi_ma) / 2
             if self.loop_gain(mid) >= gain:

@@ -20,7 +20,10 @@ inductor model (`chitank/inductor/`), the layout checks
 Magic's extresist of a spiral's metal), the benches
 (`chitank/bench/`) and the primitives' test cells
 (`designs/primitives/cells.toml`), clean in DRC, LVS and extraction and signed
-off by `signoff/primitives.toml`. Everything not built yet, or not met, is a row
+off by `signoff/primitives.toml`. Of the VCO, the bias and its tail mirror are
+drawn in xschem (`designs/vco/vco_bias.sch`, `vco_tail.sch`), laid out from the
+primitives (`chitank/primitives/vco_bias.py`) and benched by `signoff/vco.toml`;
+their budget and figures are in `docs/vco.md`. Everything not built yet, or not met, is a row
 of `signoff/pending`, which CI prints.
 
 ## Set-up and the two commands
@@ -47,7 +50,8 @@ step's wall time.
 | Magic | draws the cells from the generators' Tcl, with the kit's magicrc; writes .mag and GDS |
 | ngspice | the benches |
 | KLayout (its Python module) | the layout checks |
-| xschem | the VCO schematic |
+| xschem | the VCO's schematics, netlisted in batch mode by `make vco` with `designs/vco/xschemrc` (the kit's xschemrc without its simulator port) |
+| patch | the tests' planted cases and faults |
 | Python 3.11 or newer with numpy, klayout (0.30.12 to 0.30.x) and pytest | the library and its tests, installed into `build/venv` by the Makefile; every Python command of the Makefile and of the signoff configurations runs `build/venv/bin/python` |
 
 The bound on klayout is the range the checks are run on. Under KLayout 0.30.8 (the
@@ -69,11 +73,13 @@ specification not yet built or met, with its reason.
 chitank/            the library: magic.py tech.py stack.py geometry.py cells.py build.py tank.py,
                     primitives/ inductor/ check/ bench/
 designs/primitives/ cells.toml: the primitive test cells and their parameters
-designs/vco/        the VCO (not drawn yet)
+designs/vco/        the VCO's schematics and symbols (the bias and the tail so far), cells.toml,
+                    benches/ (ngspice decks that signoff runs)
 signoff/            primitives.toml vco.toml, the locked limits, pending
 tests/              test_*.py; cases/ (inputs written here); fixtures/ (from elsewhere); faults/
 docs/               model.md (the inductor model's datasheet), tank.md (the bank and the coverage
-                    study), devices.md (pairs, gm/Id, varactor, mirror), budget.md (CI cost),
+                    study), devices.md (pairs, gm/Id, varactor, mirror), vco.md (the VCO's current
+                    budget and its bias), budget.md (CI cost),
                     review.md (the project's review table)
 scripts/            generators of fixtures and of docs' tables (each doc names the command)
 ```

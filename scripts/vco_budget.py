@@ -7,6 +7,7 @@ PRIMITIVES_SPEC is the spec folder of a run of signoff/primitives.toml (gm/Id
 tables, the pair benches' gds, bank3 and the varactor at the worst code);
 VCO_SPEC one of signoff/vco.toml holding the bias bench (the tail current).
 """
+import csv
 import math
 import sys
 import tomllib
@@ -52,12 +53,28 @@ def varactor_slope_ff_per_v(figs):
     return max(abs(c1 - c0) / (v1 - v0) for (v0, c0), (v1, c1) in zip(pts, pts[1:]))
 
 
+def spread(vco):
+    """sigma over mean of the tail in the bias bench's mismatch samples (the bias_spread row)."""
+    path = vco / "values.csv"
+    if not path.is_file():
+        raise budget.BudgetError(f"{path}: no such file")
+    with path.open() as f:
+        rows = [r for r in csv.DictReader(f) if r.get("row") == "bias_spread"]
+    if len(rows) != 1:
+        raise budget.BudgetError(f"{path}: {len(rows)} rows bias_spread, not one")
+    try:
+        return float(rows[0]["value"])
+    except (KeyError, ValueError):
+        raise budget.BudgetError(f"{path}: bias_spread's value unparsed") from None
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     prim, vco = (Path(a) for a in argv)
     rows = {}
+    sigma = spread(vco)
     for name, temp_c, res, vdd in corners():
         pn = budget.figures(prim / "pairn" / name / "command.log")
         pp = budget.figures(prim / "pairp" / name / "command.log")
@@ -86,6 +103,7 @@ def main(argv):
         rows[name] = dict(
             itail=itail, idiode=itail / ratio, ivdd=budget.total_ma(itail, ratio), k=k,
             itail_corr=itail * k, ivdd_corr=budget.total_ma(itail, ratio, k=k),
+            ivdd_3s=budget.total_ma(itail, ratio, sigma, k), sigma=100 * sigma,
             gm_n=gn, gm_p=gp, r_sp=r_sp, r_bank=c.r_bank_ohm, r_var=c.r_var_ohm, rp=c.rp_ohm(itail),
             gain=c.loop_gain(itail), gain_corr=c.loop_gain(itail * k), vpp=c.swing_vpp(itail),
             least=c.least_tail_ma(), ratio=ratio,
@@ -102,6 +120,8 @@ def main(argv):
     line("tc factor R(tnom) / R(T)", "k", "{:.4f}")
     line("tail, corrected (mA)", "itail_corr", "{:.3f}")
     line("from VDD, corrected (mA)", "ivdd_corr", "{:.3f}")
+    line("sigma over mean of the tail, tt samples (%)", "sigma", "{:.2f}")
+    line("from VDD, corrected, with 3 sigma (mA)", "ivdd_3s", "{:.3f}")
     line("gm NMOS pair side (mS)", "gm_n", "{:.2f}")
     line("gm PMOS pair side (mS)", "gm_p", "{:.2f}")
     line("spiral Rp (ohm)", "r_sp", "{:.0f}")

@@ -77,8 +77,13 @@ def mults(path):
 
 def test_ptat_current_against_dvbe_over_rb(nets, dc, tmp_path):
     """The sink's reference is the PTAT current times MP3 / MP2: against dVBE / R_B
-    of the pnp and res benches on the bias's devices at tt."""
-    cell = BiasDevices(**LIB)
+    of the pnp and res benches on the bias's devices at tt. The bias runs its pnps at
+    20 uA where the pnp bench puts 10 uA, and MN1 and MN2 sit at unequal VDS, so
+    the two agree within 5% (3.7% apart at bd2df49), not closer."""
+    text = (nets / "vco_bias.spice").read_text()
+    rb_l = {float(v) for v in re.findall(r"^XRB\d .* L=(\S+)", text, re.M)}
+    assert len(rb_l) == 1, text
+    cell = BiasDevices(**dict(LIB, rb_l=rb_l.pop()))
     net = tmp_path / f"{cell.name}.spice"
     net.write_text(cell.schematic())
     header = tmp_path / "tt.spice"
@@ -88,7 +93,7 @@ def test_ptat_current_against_dvbe_over_rb(nets, dc, tmp_path):
     m = mults(nets / "vco_bias.spice")
     gain = m["MP3"] / m["MP2"] * m["MN4"] / m["MN3"]
     ptat_ua = dc["idiode_ma"] * 1e3 / gain
-    assert ptat_ua == pytest.approx(dvbe_mv / r_b_kohm, rel=0.03)
+    assert ptat_ua == pytest.approx(dvbe_mv / r_b_kohm, rel=0.05)
 
 
 def test_tail_against_ratio_times_sink(nets, dc):

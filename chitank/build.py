@@ -52,7 +52,9 @@ def build_cell(cell, out_dir):
     run_magic(tcl.resolve(), mag_dir)
     if not gds.is_file() or gds.stat().st_size == 0:
         raise BuildError(f"magic wrote no GDS for {cell.name}")
-    (sp_dir / f"{cell.name}.spice").write_text(cell.schematic())
+    schematic = cell.schematic()
+    if schematic is not None:
+        (sp_dir / f"{cell.name}.spice").write_text(schematic)
     return gds
 
 

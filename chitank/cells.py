@@ -20,6 +20,7 @@ from chitank.primitives.res_xhigh_po import ResXhighPo
 from chitank.primitives.spiral import OctagonSpiral, SquareSpiral
 from chitank.primitives.tile import Tile
 from chitank.primitives.varactor import VaractorPair
+from chitank.primitives.vco_bias import VcoBias, VcoTail
 
 PRIMITIVES = {cls.primitive: cls for cls in (SquareSpiral, OctagonSpiral, MimCap, ResXhighPo, Mos, MimBank)}
 PRIMITIVES[Pair.primitive] = Pair
@@ -29,6 +30,8 @@ PRIMITIVES[PnpGroup.primitive] = PnpGroup
 PRIMITIVES[Pnp.primitive] = Pnp
 PRIMITIVES[Tile.primitive] = Tile
 PRIMITIVES[BiasDevices.primitive] = BiasDevices
+PRIMITIVES[VcoBias.primitive] = VcoBias
+PRIMITIVES[VcoTail.primitive] = VcoTail
 TOP_KEYS = {"kit", "cell"}
 
 

@@ -52,10 +52,11 @@ def kit_klayout_drc(out_dir, cell):
     return Counter(db_.category_by_id(item.category_id()).name() for item in db_.each_item())
 
 
-def netgen_lvs(out_dir, cell):
+def netgen_lvs(out_dir, cell, schematic=None):
     """The built GDS read into Magic in a folder of its own and extracted
     (ext2spice lvs), as signoff's LVS reads the layout, against the schematic
-    that build_cell wrote, with the kit's netgen setup; netgen's report.
+    that build_cell wrote (or the SPICE file schematic), with the kit's netgen
+    setup; netgen's report.
 
     The GDS and not the .mag is extracted because a via4 box too small for a
     cut still joins met4 and met5 in the .mag, and Magic writes no cut for it."""
@@ -73,7 +74,8 @@ def netgen_lvs(out_dir, cell):
         pytest.fail(f"no netgen setup {setup}: the check cannot run")
     out = out_dir / "lvs.out"
     r = subprocess.run([exe, "-batch", "lvs", f"{folder / cell.name}.spice {cell.name}",
-                        f"{out_dir / 'spice' / cell.name}.spice {cell.name}", str(setup), str(out)],
+                        f"{schematic or out_dir / 'spice' / f'{cell.name}.spice'} {cell.name}", str(setup),
+                        str(out)],
                        capture_output=True, text=True, timeout=300, cwd=out_dir, stdin=subprocess.DEVNULL)
     if r.returncode != 0 or not out.is_file():
         pytest.fail("netgen failed: " + r.stdout[-3000:] + r.stderr[-3000:])

@@ -24,12 +24,14 @@ from chitank.build import build_cell
 from chitank.check.guard_ring import (MIN_GAP_SQUARES, OPEN_SEARCH_UM, GuardRingCheckError, _read, check,
                                       main)
 from chitank.primitives.guard_ring import GuardRing, ring_rules
+from chitank.primitives.vco_bias import PFETS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIBRARY = cells.load(ROOT / "designs" / "primitives" / "cells.toml")
 REGISTERED = cells.load(CASES / "guard_ring_registered.toml")
-ALL = {c.name: c for c in LIBRARY + REGISTERED}
+VCO = cells.load(ROOT / "designs" / "vco" / "cells.toml")
+ALL = {c.name: c for c in LIBRARY + REGISTERED + VCO}
 
 
 def _case_script():
@@ -72,6 +74,10 @@ def expected_kinds(cell):
         return ["NMOS"] * (2 ** cell.bits - 1)  # one switch per unit
     if cell.primitive == "varactor":
         return ["varactor"]
+    if cell.primitive == "vco_bias":
+        return ["NMOS"] * (len(cell.mos) - len(PFETS) + 1) + ["PMOS"] * len(PFETS)
+    if cell.primitive == "vco_tail":
+        return ["PMOS"]
     return []
 
 

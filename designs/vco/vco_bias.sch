@@ -59,7 +59,7 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 -420 0 0 {name=RA2 L=7.925 model=res_
 C {lab_pin.sym} 900 -450 0 1 {name=p39 lab=RAM}
 C {lab_pin.sym} 900 -390 0 1 {name=p40 lab=SU}
 C {lab_pin.sym} 880 -420 0 0 {name=p41 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MS1 L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=p42 lab=B}
 C {lab_pin.sym} 980 -300 0 0 {name=p43 lab=SU}
 C {lab_pin.sym} 1020 -270 0 1 {name=p44 lab=VSS}

@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -15,8 +16,7 @@ from chitank.bench import res as res_bench
 from chitank.bench.bias_tc import corrected_figures
 from chitank.primitives.bias_devices import BiasDevices
 from spicerun import run_ngspice
-
-from pathlib import Path
+from xschem_run import xschem_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -31,18 +31,8 @@ def kit_lib():
 
 def netlist(sch_dir, out_dir):
     """The two schematics netlisted by xschem as `make vco` does it."""
-    exe = shutil.which("xschem")
-    if exe is None:
-        pytest.fail("xschem is not on PATH: the netlists cannot be written")
-    out_dir.mkdir(parents=True, exist_ok=True)
     for name in SCHEMATICS:
-        r = subprocess.run([exe, "-q", "-x", "-n", "-s", "-r", "--rcfile", str(ROOT / "designs/vco/xschemrc"),
-                            "--tcl", f"set top_subckt 1; set lvs_netlist 1; set netlist_dir {out_dir}",
-                            str(sch_dir / f"{name}.sch")], capture_output=True, text=True, timeout=120,
-                           cwd=out_dir, stdin=subprocess.DEVNULL)
-        path = out_dir / f"{name}.spice"
-        assert r.returncode == 0 and path.is_file(), r.stdout + r.stderr
-        assert re.search(rf"^\.subckt {name} ", path.read_text(), re.M), path.read_text()
+        xschem_netlist(sch_dir / f"{name}.sch", out_dir)
     return out_dir
 
 

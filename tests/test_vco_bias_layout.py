@@ -1,20 +1,17 @@
 """vco_bias and vco_tail: the schematic reader, the sizes it gives, and both cells built and checked."""
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from chitank import cells as cells_mod
-from chitank import tech
 from chitank.build import build_cell
 from chitank.check import guard_ring
 from chitank.primitives import ParameterError
 from chitank.primitives.vco_bias import NETS, VcoBias, VcoTail
 from chitank.schematic import Schematic, SchematicError
 from layout_runs import kit_klayout_drc, magic_full_drc, netgen_lvs
+from xschem_run import xschem_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -128,21 +125,6 @@ def test_ports_labelled_in_order(cls):
 
 # ---------------------------------------------------------------- the built cells
 
-def xschem_netlist(sch, folder):
-    """The LVS netlist that `make vco` writes, into folder."""
-    exe = shutil.which("xschem")
-    if exe is None:
-        pytest.fail("xschem is not on PATH: the check cannot run")
-    env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), PDK=tech.PDK_VARIANT)
-    r = subprocess.run([exe, "-q", "-x", "-n", "-s", "-r", "--rcfile", str(ROOT / "designs" / "vco" / "xschemrc"),
-                        "--tcl", f"set top_subckt 1; set lvs_netlist 1; set netlist_dir {folder}", str(sch)],
-                       capture_output=True, text=True, timeout=120, cwd=ROOT, env=env, stdin=subprocess.DEVNULL)
-    path = folder / f"{sch.stem}.spice"
-    if r.returncode != 0 or not path.is_file() or f".subckt {sch.stem} " not in path.read_text():
-        pytest.fail(f"xschem wrote no {sch.stem}: {r.stdout[-2000:]}{r.stderr[-2000:]}")
-    return path.read_text()
-
-
 def dummy_lines(cell):
     """The rows' shorted dummies: signoff's LVS drops them, netgen alone does not."""
     def net(part, port):
@@ -166,7 +148,7 @@ def built(tmp_path_factory):
     for cls, sch in ((VcoBias, BIAS_SCH), (VcoTail, TAIL_SCH)):
         cell = cls(sch)
         build_cell(cell, out)
-        text = xschem_netlist(sch, netlists)
+        text = xschem_netlist(sch, netlists).read_text()
         lvs = netlists / f"{cell.name}_lvs.spice"
         lvs.write_text(text.replace("\n.ends", "\n" + "\n".join(dummy_lines(cell)) + "\n.ends"))
         cells[cell.name] = (cell, lvs)

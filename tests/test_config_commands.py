@@ -23,9 +23,10 @@ def load(path):
 
 
 def commands(config):
-    """(kind, name, command) of every [[bench]] and [[fault]] that runs a command."""
-    return [(kind, entry["name"], entry["command"]) for kind in ("bench", "fault")
-            for entry in config.get(kind, []) if "command" in entry]
+    """(kind, name, command) of every [[bench]] and [[fault]] that runs a command,
+    and of every bench's post script."""
+    return [(f"{kind} {key}", entry["name"], entry[key]) for kind in ("bench", "fault")
+            for entry in config.get(kind, []) for key in ("command", "post") if key in entry]
 
 
 def interpreter_error(command):

@@ -135,7 +135,29 @@ def main(argv):
     line("most tail for 3 mA from VDD, corrected, no mismatch (mA)", "i_most", "{:.3f}")
     line("steepest varactor tuning (MHz/V)", "kvco", "{:.0f}")
     line("VDDB sensitivity the push share allows (%/V)", "vddb_limit", "{:.1f}")
+    print()
+    bench_table(vco, names)
     return 0
+
+
+BENCH_FIGURES = (
+    ("bias", "run.log", ("itail_ma", "idiode_ma", "ivdd_ma", "ivddb_ua", "ratio", "vdd_drop_pct",
+                         "vddb_pct_per_v", "off_pct")),
+    ("bias", "post.log", ("tc_factor", "itail_corr_ma", "ivdd_corr_ma")),
+    ("bias_ramp", "run.log", ("itail_dc_ma", "itail_end_ma", "err_pct")),
+    ("bias_powerup", "run.log", ("itail_dc_ma", "itail_200ns_ma", "dev_pct")),
+)
+
+
+def bench_table(vco, names):
+    """The bias benches' figures at each corner, as they printed them."""
+    print("| bench | figure | " + " | ".join(names) + " |")
+    print("|---|---|" + "---|" * len(names))
+    for bench, log, figs in BENCH_FIGURES:
+        got = {n: budget.figures(vco / bench / n / log) for n in names}
+        for fig in figs:
+            print(f"| {bench} | {fig} | " + " | ".join(f"{budget.need(got[n], fig, bench):.4g}" for n in names)
+                  + " |")
 
 
 if __name__ == "__main__":

@@ -61,9 +61,9 @@ goes into its pending row (each rule is appended to that row's reason in signoff
 |---|---|---|---|---|
 | 1 | The closed met1 guard ring round the tile is a shorted secondary round the spiral; extraction has no magnetic coupling and no bench sees it. | D1: spiral 4.8 nH, 7 ohm; ring 1.8 nH, 45 ohm; K = 0.204; ac at 2.44 GHz, ring open, closed, and closed only through a p+ bridge under a metal gap | the closed ring adds 1.37 ohm and cuts Q by 17.3%: the case holds, a little worse than the issue's 15%; with 8 squares of p+ under a met1 and li gap the loss is 0.87% | built: the tile test cell tile_square_n3_w10_s2_d250_pgs_nfet_w5_l0p15_nf4_d1_abba holds the tile ring with one gap in li and metal1, 8.62 squares of p+ between the last contacts (guard-ring check on the cell built by `make primitives`, 2026-12-25), signed off in run G2; tests/test_check_guard_ring.py: the tile ring's metal closed reported as a loop round the spiral, its diffusion open, 7.99 squares refused and 8 passing, a gap bridged on metal2 through via1 reported as a loop; the VCO's own tile waits for the VCO |
 | 2 | Extraction puts all the spiral's shunt capacitance on one output, so the simulated resonance is low and the outputs falsely unbalanced. | S1's extracted netlist of spiral_square_n3_w12_s2_d300 read; D2: tank 4.8 nH in 4 sections, 0.88 pF, 0.35 pF of spiral capacitance lumped, spread, or absent | S1 puts 355.8 fF on net A and 2.3 fF on net B; D2: lumped reads 59.2 MHz (2.46%) below spread, \|V(P)\|/\|V(N)\| = 0.83; 4 sections read 4.4 MHz below 16 | not built yet (the driver's substitution) |
-| 3 | Start-up is shown only by a 10 ns ramp, whose coupling can start a bias whose own start-up path does not work. | no run (bias not built); arithmetic i = C dV/dt | 50 fF x 1.8 V / 10 ns = 9 uA; over 1 ms, 0.09 nA | not built yet (chitank:vco:bias) |
+| 3 | Start-up is shown only by a 10 ns ramp, whose coupling can start a bias whose own start-up path does not work. | no run (bias not built); arithmetic i = C dV/dt | 50 fF x 1.8 V / 10 ns = 9 uA; over 1 ms, 0.09 nA | met (issue 14): the row bias_ramp_start (bench bias_ramp, designs/vco/benches/bias_ramp.sp: every node at 0 V, VDDB ramped in 1 ms, no kick) on the extracted vco_bias and vco_tail, at most 0.00018% from the DC value at every corner (run V2); with R_A's upper end moved to VSS (tests/cases/bias_startup_cut.patch) the same bench reads 100% (tests/test_bench_bias.py) |
 | 4 | The tuning range has no allowance for error in L, leads included. | A4 | with L 5% high the top edge falls to 2.420 GHz; with L 5% low the bottom edge rises to 2.462 GHz; the tuning needed grows from fmax/fmin 1.120 to 1.177, about 10 codes at 40 MHz each before overlap: 3 bits at 40 MHz per code no longer cover; 4 bits, or 3 bits with at least 50 MHz per code | not built yet (chitank:primitive:mim_bank) |
-| 5 | The tail mirror spans two supply pins (bias and its PMOS diode on VDDB, tail on VDD). | no run (bias and tail not built); arithmetic dI/I = (gm/Id) dVGS | 8 /V x 30 mV = 24% less tail current; with VDDB at 0 V and VDD up, the diode's node and so the tail's gate sit near 0 V and the tail is fully on (the issue's reading; not simulated) | not built yet (chitank:vco:bias) |
+| 5 | The tail mirror spans two supply pins (bias and its PMOS diode on VDDB, tail on VDD). | no run (bias and tail not built); arithmetic dI/I = (gm/Id) dVGS | 8 /V x 30 mV = 24% less tail current; with VDDB at 0 V and VDD up, the diode's node and so the tail's gate sit near 0 V and the tail is fully on (the issue's reading; not simulated) | met (issue 14): the bias sends a sink current (ISINK) to the tail's diode on VDD (designs/vco/vco_bias.sch, vco_tail.sch); rows bias_vdd_drop (VDD 30 mV low, the tail node held: at most 0.70%) and bias_vddb_off (VDDB at 0 V: at most 0.00028% of the tail) at every corner on the extracted cells (run V2) |
 | 6 | After extraction the spiral's wire resistance may stand on net A in series with the marker, and the driver adds the full Rs again. | X6 (parasitics = "rc"); D6 on S1's extraction (parasitics "c", the config's default) | X6 writes no netlist: Magic ends on signal 11 in its resistance extraction (`extresist`; X6b: the same for spiral_square_n3_w12_s2_d300); S1's netlist holds 1 resistor, the marker (w 10, l 2), 5.69 mOhm from A to B at DC; no wire resistance stands in series today, so the double count cannot occur with this config | not built yet (the driver); the rule guards any later "rc" extraction |
 
 ### Figures
@@ -149,6 +149,8 @@ All on the session's machine (8 cores), 2026-12-25.
 | X1 | `pytest tests/test_extresist.py tests/test_layout_figures.py` at 2822bc8 | 40 passed, 3 xfailed |
 | L1 | a one-off Python run at 581c59d: the cases draw and past of tests/cases/mim_bank_lu2_*.toml drawn with the latch-up check off (tests/test_mim_bank.py's `_Unchecked`), built by `chitank.build.build_cell` and counted by `tests/layout_runs.magic_full_drc` | draw 80 marks, past (res_l 24.385 um) 80 marks, every one "N-diff distance to P-tap must be < 15.0um (LU.2)" |
 | X2 | a one-off Python run at 581c59d: the square spirals of tests/test_extresist.py built by `chitank.build.build_cell`, `chitank.check.extresist.spiral_r_ohm`, and the test's own references (`magic_terms_ohm` of the model's segments, `squares_r_ohm`, `pi.of_spiral(...).rdc_ohm`) | n 3, w 10, dout 250: 7.6462 ohm against 7.6251 (+0.28%), squares 7.3823 (+3.58%), model DC Rs 7.3095; n 2, w 15, dout 150: 1.9342 against 1.9248 (+0.49%), squares 1.9773 (-2.18%), model DC Rs 1.9046 |
+| V0 | `make primitives`, then `signoff run signoff/primitives.toml` at d283632, 16:53 to 16:55 UTC | SIGNOFF OPEN, open only by the rows of signoff/pending; the gm/Id, pair, bank and varactor figures that the VCO's budget reads |
+| V2 | `make vco`, then `signoff run signoff/vco.toml` at ebb349b, 17:33 UTC | PASS drc, lvs, pex (vco_bias, vco_tail) and lock; spec OPEN by the VCO's own rows; all eight bias rows met (*VCO design notes*, sections 3 and 4) |
 | CA, CB | `bash .ci/run` on fresh clones of 531fa9f, each held to 2 cores: CA with an empty HOME and `env -i PATH=/usr/local/bin:/usr/bin:/bin TERM=dumb`, CB with an empty HOME and the session's PATH (*CI budget*, section "After issue 13") | both CI PASS: 1544 passed, 12 xfailed; signoff-primitives SIGNOFF OPEN with faults 2 of 2 passed; 552 and 558 s |
 
 ### Findings
@@ -162,10 +164,10 @@ All on the session's machine (8 cores), 2026-12-25.
 | T1 | Magic's licon.16 marks every varactor gate, and the kit's own cap_var_lvt drawn by Magic's device generator gets one mark per gate too. | the pending row primitives:drc:varactor_*/licon.16, reworded to cite this finding; the taps check stands in (tests/test_varactor.py) | C0 and C1b: 580 marks on varactor_w1_l0p18_nf290, open under that row; the kit's cell was not drawn here (no kit device generator is called in this project) | tool row held |
 | T2 | The cause written for the "rc" crash was wrong; a plain wire with two port names crashes, one port name does not. | X1: tests/test_extresist.py, with chitank/check/extresist.py (Magic's extresist of a conductor from a port A to a plain label B) | the two-port wire ends on signal 11 (listed xfail), and so does a met5 wire under the rm5 marker with one port or two (listed xfail), which the review did not name; with one port, a 10 x 200 um met5 wire gives 20 squares at Magic's own 29 mOhm/sq, 0.58 ohm (the kit's SPICE sheet, 27.2 mOhm/sq at 27 C, gives 0.544); square spirals n 3, w 10, dout 250 and n 2, w 15, dout 150 um: 7.646 and 1.934 ohm (X2), within 0.28% and 0.49% of the model's segments at Magic's sheets with half-square corners (the rest is Magic's via4 term) and within 3.6% and 2.2% of the count of squares (X2; the tests hold 1% and 5%); the octagon n 2, w 12, dout 150 reads 2.3 times the count (the listed xfail's reason; other octagons probed while the module was written, and not kept, read 1.9 to 3.5 times), so octagons are refused | met for square spirals (X1); the 'tool:' row chitank:tool:rc_extraction names both causes |
 | T3 | The bias row said ngspice applies no temperature coefficient to res_xhigh_po; it does where tc1 and tc2 sit on the instance line. | T3; the xfail reason in tests/test_bench_res.py and the rows chitank:vco:bias and signoff/primitives.toml's comment, reworded | T3: R falls 10.9% from -40 to 27 C and 11.7% from 27 to 125 C with the kit's ngspice library; the combined library that signoff loads keeps R_A at 49.99 kohm at 27 C and 49.96 at 100 C (the xfail); the combined library's body tc1 is -1.47e-3 - 5e-7 rs (about -2.47e-3 at rs 2000), the ngspice library's -1.47e-3. The review's absolute figures (35.0, 31.5, 27.8 kohm) are not what T3 printed at the same w and l (32.59, 29.39, 25.96); their ratios agree within 0.2% | met (rewording); the closed-form correction comes with the bias (issue 14) |
-| V1 | The tail mirror's diode counts in core_current. | current bench at every corner | - | not built yet (issue 14, chitank:vco:bias) |
-| V2 | The bias's spread leaves loop gain 1.93 to 2.09 at ss when 3.0 mA holds at ff. | the budget table, startup bench at ss | - | not built yet (issue 14) |
-| V3 | The combined library holds res_xhigh_po flat over temperature. | the bias bench's corrected figure and its test | - | not built yet (issue 14); its cause is T3 |
+| V1 | The tail mirror's diode counts in core_current. | the budget table (*VCO design notes*, section 2) and the bias bench's ivdd_ma, the tail and the diode from VDD; the current bench at every corner comes with the VCO (issue 16) | the mirror is 1:16, its diode 6.5% of the tail (bench ratio 15.5 at VSD 0.3 V); from VDD 2.128 mA simulated and 2.599 mA corrected at ss, 2.79 mA with 3 sigma (run V2) | met for the budget (V2); the current bench waits for the VCO (vco:spec:core_current) |
+| V2 | The bias's spread leaves loop gain 1.93 to 2.09 at ss when 3.0 mA holds at ff. | the budget table (scripts/vco_budget.py, runs V0 and V2); the startup bench at ss comes with the VCO (issue 16) | a PTAT-only bias (dVBE / R_B) is highest at ss (1.999 mA against 1.841 at tt and 1.694 at ff, simulated); loop gain 2.29 at ss on the simulated tail, 2.58 on the corrected one, with the w 20, dout 280 um octagon and an 11% crowding allowance; the table closes with 3 sigma of the measured 2.4% | met for the budget (V2); startup_gain waits for the VCO |
+| V3 | The combined library holds res_xhigh_po flat over temperature. | the bias bench's post script (chitank/bench/bias_tc.py, the coefficients read by chitank/bench/restc.py) and the row bias_ivdd_corr; tests/test_bench_bias.py: R(T) / R(tnom) against ngspice on a resistor with the same tc1 and tc2 on its instance line, within 1e-4 at -40, 27 and 100 C | factor 1.2215 at ss and 0.8604 at ff; corrected total 2.599 mA at ss against the row's 2.75 (run V2) | met (V2, tests) |
 | V4 | The coverage study leaves out the built devices' capacitance. | the study rerun | - | not built yet (issue 15, chitank:primitive:mim_bank) |
 | V5 | Pushing where the core is voltage-limited. | push bench | - | not built yet (issue 16) |
 | V6 | Transients of the extracted tile are slow. | merged fingers and the budget page | - | not built yet (issue 15) |
-| V7 | The model's Rs leaves out current crowding. | an allowance in the budget, or a crowding term | - | not built yet (issue 14) |
+| V7 | The model's Rs leaves out current crowding. | the budget's allowance (scripts/vco_budget.py, CROWDING) | the spiral octagon n 3, w 20, dout 280 um takes its series R 11% above the model's (the review's figure at that size); Rp at ss 291 ohm with it | met by allowance (V2); no crowding term in the model |

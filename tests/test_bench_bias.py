@@ -2,9 +2,12 @@
 tc correction (chitank.bench.restc, chitank.bench.bias_tc) and the budget's arithmetic
 (chitank.budget)."""
 import math
+import os
 import re
+import shlex
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -36,7 +39,7 @@ def netlist(sch_dir, out_dir):
     return out_dir
 
 
-def run_deck(deck, nets, tmp_path, temp_c=27, corner="tt"):
+def run_deck(deck, nets, tmp_path, temp_c=27, corner="tt", log=None):
     """The deck as signoff runs it: its own .lib and .include lines dropped, the
     corner's models, temperature and vdd and the cells put in their place."""
     lines = deck.read_text().splitlines()
@@ -46,6 +49,8 @@ def run_deck(deck, nets, tmp_path, temp_c=27, corner="tt"):
     run = tmp_path / deck.name
     run.write_text("\n".join(head + body) + "\n")
     out = run_ngspice(run)
+    if log is not None:
+        log.write_text(out)
     return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
 
 
@@ -61,6 +66,39 @@ def dc(nets, tmp_path_factory):
 
 def mults(path):
     return {m.group(1): int(m.group(2)) for m in re.finditer(r"^X(\w+) .* m=(\d+)\s*$", path.read_text(), re.M)}
+
+
+# ------------------------------------------------------------ the decks as signoff/vco.toml runs them
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "vco.toml").read_text())
+DECKS = [b for b in CONFIG.get("bench", []) if "deck" in b]
+
+
+@pytest.mark.parametrize("bench", DECKS, ids=[b["name"] for b in DECKS])
+def test_each_deck_prints_its_rows_figures(nets, tmp_path, bench):
+    """One tt run of the deck (and its post script) on the schematic netlists:
+    every figure that a row of signoff/vco.toml reads from this bench is printed."""
+    log = tmp_path / "run.log"
+    printed = set(run_deck(ROOT / bench["deck"], nets, tmp_path, log=log))
+    if "post" in bench:
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_RES="", SIGNOFF_CAP="")
+        r = subprocess.run(shlex.split(bench["post"]), cwd=ROOT, env=env, capture_output=True, text=True,
+                           timeout=120)
+        assert r.returncode == 0, r.stdout + r.stderr
+        printed |= set(re.findall(r"^(\w+) = \S+$", r.stdout, re.M))
+    wanted = {row["figure"].split(".", 1)[1] for row in CONFIG["spec"]
+              if row["figure"].split(".", 1)[0] == bench["name"]}
+    assert wanted and wanted <= printed, wanted - printed
+
+
+def test_post_script_fails_on_a_run_without_figures(tmp_path):
+    (tmp_path / "run.log").write_text("Error: no such vector vtail#branch\n")
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="100", SIGNOFF_RES="high", SIGNOFF_CAP="high")
+    post = next(b["post"] for b in DECKS if "post" in b)
+    r = subprocess.run(shlex.split(post), cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert r.returncode != 0 and "itail_ma missing" in r.stderr, r.stdout + r.stderr
 
 
 # ------------------------------------------------------------ second computations

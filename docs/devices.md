@@ -314,8 +314,8 @@ Notes:
   14.81 + 9.98 = 24.8 uA at tt, 10.73 + 10.87 = 21.6 uA at ss (-13%), 19.94 + 9.10 =
   29.0 uA at ff (+17%). The sum is meant flat over temperature (design review R12); over
   process it moves with R, whose sheet resistance the kit spreads by 15% at its resistor
-  corners, and neither term cancels that. The VCO's bias must carry it (a trimmed or
-  ratioed tail, or the budget's tolerance): signoff/pending, chitank:vco:bias.
+  corners, and neither term cancels that. The VCO's bias carries it in its budget
+  (*VCO design notes*, section 2), where the bias is dVBE / R_B alone.
 - The combined library that signoff loads puts res_xhigh_po's tc1 and tc2 only on
   `.model resbody`, and ngspice-45 ignores a model's tc1 and tc2 once r depends on node
   voltages: R_A reads 49.99 kohm at 27 C and 49.96 kohm at 100 C where those

@@ -127,6 +127,23 @@ Both exit 0, CI PASS. Step times as `.ci/run` printed them.
 | signoff-vco | `signoff run signoff/vco.toml`: no layout yet, rows open | 1 | 1 | s |
 | total | | 552 | 558 | s |
 
+### After issue 14 (the VCO's bias and tail mirror)
+
+Run C14: `bash .ci/run` on a fresh clone of commit fef0060, 2026-12-25, 17:36 to 17:46 UTC,
+held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
+`env -i PATH=/usr/local/bin:/usr/bin:/bin TERM=dumb`. Exit 0, CI PASS. Step times as
+`.ci/run` printed them.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check (xschem and patch added), `make venv` | 6 | s |
+| test | `make test`: 1596 passed, 12 xfailed (the bias's layout built from source with both DRC decks, netgen LVS and the guard-ring check; the bias decks on the xschem netlists) | 411 | s |
+| build-primitives | `make primitives`: 12 cells | 4 | s |
+| build-vco | `make vco`: vco_bias and vco_tail, Tcl, Magic, GDS, and xschem's two netlists | 1 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: as after issue 13 | 109 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: drc, lvs and pex of vco_bias and vco_tail; the benches bias (5 operating points and its post script), bias_ramp (1.2 ms transient) and bias_powerup (1 us transient) at 3 corners, and bias at 10 mismatch samples | 32 | s |
+| total | | 563 | s |
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -137,8 +154,9 @@ keep the plan's estimate and say so.
 |---|---|---|---|---|
 | build and tests | - | 4 min | 400 s (install, test, builds; after issue 13); 352 s after issue 10 | measured, this page: over the plan's 4 min, inside the total |
 | primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 151 s (issue 13, two CI runs side by side); 100 s for 12 cells with every bench and both faults (issue 10); 100 s (issue 9); 31 s (issue 8) | measured, this page |
-| vco DRC, LVS, pex | - | 3 min | - | not built yet |
+| vco DRC, LVS, pex | - | 3 min | 13 s for the bias and the tail cells (run C14) | the tile not built yet |
+| bias benches (3 corners, 10 samples) | 19 | - | 31 s (run C14, signoff's spec group on vco.toml) | measured |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
 | faults with rebuilds | 6 + 3 | 5 min | 7 s for shield_slots_filled and guard_ring_deleted on the primitives | the VCO's faults not built yet |
-| total | | about 37 min of the 60 | 558 s (after issue 13); 452 s (after issue 10) | |
+| total | | about 37 min of the 60 | 563 s (after issue 14); 558 s (after issue 13); 452 s (after issue 10) | |

@@ -62,8 +62,8 @@ from VDD counts, so the tail mirror's diode does too. The trade is set by three 
 
 Choices, from the table below:
 
-- **Mix: dVBE / R_B only.** dVBE / R rises with temperature and VBE / R falls (the
-  devices datasheet, section 6: VBE1 / R_A moves 0.72 times at ss and 1.35 times at
+- **Mix: dVBE / R_B only.** dVBE / R rises with temperature and VBE / R falls (*chitank:
+  devices datasheet*, section 6: VBE1 / R_A moves 0.72 times at ss and 1.35 times at
   ff, dVBE / R_B 1.09 and 0.91). Every share of VBE / R_A lowers the current at ss
   against tt and ff, where nothing binds. R_A stays in the cell as the start-up pull-up.
 - **Mirror 1:16.** The diode costs a seventeenth of the tail. At 1:8 (attempt 2 below)
@@ -201,12 +201,13 @@ and diode together. The power-up row asks 2%, the settling that the powerup_swin
   file; R(T) / R(tnom) = 1 + tc1 dT + tc2 dT^2. tests/test_bench_bias.py holds it
   within 1e-4 of ngspice on a resistor with the same tc1 and tc2 written on its instance
   line, at -40, 27 and 100 C. The heads' coefficients, which ngspice does apply, are
-  not corrected again; R_B's heads are a few percent of it.
+  not corrected again; R_B's heads are 3.5% of it (2.671 kohm in all, 2.577 kohm of body
+  by rs l / w' at tt, from a one-off ngspice op of the two segments, 2026-12-25).
 - The PTAT part: the sink's reference over the mirror gains against dVBE / R_B of the
-  pnp and res benches on the same devices, within 5% (tests/test_bench_bias.py; 3.7%
+  pnp and res benches on the same devices, within 5% (tests/test_bench_bias.py; about 4%
   apart at tt, because the bias runs the pnps at 20 uA and MN1, MN2 at unequal VDS).
 - The tail against 16 times the sink current at the op point, within 5%: the output sits
-  at VSD 0.3 V and the diode at about 1.2 V, so the ratio is 15.6.
+  at VSD 0.3 V and the diode at about 1.2 V, so the ratio is 15.5 (run V2).
 - Case 3: the 1 ms ramp with R_A's upper end moved to VSS (tests/cases/bias_startup_cut.patch)
   gives no current (err_pct 100), so the ramp bench does catch a dead start-up path.
 - Mismatch: the schematic netlist carries each device as one instance with m fingers, and

@@ -4,7 +4,6 @@ from functools import lru_cache
 
 from chitank import stack
 
-RES_CORNERS = ("nom", "high", "low")
 SUBCKT = "sky130_fd_pr__res_xhigh_po"
 RS_PARAM = "sw_sky130_fd_pr__res_xhigh_po_rs"
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,14 +23,16 @@ def _read(path):
 @lru_cache(maxsize=None)
 def sheet_rs(res_corner):
     """rs of the body (ohm/sq) at the resistor corner, corner_factor 1, no process spread."""
-    if res_corner not in RES_CORNERS:
-        raise TcError(f"resistor corner {res_corner!r}: only {', '.join(RES_CORNERS)}")
-    path = stack._continuous_dir() / f"parameters_res_{res_corner}.spice"
-    m = re.search(rf"^\.param\s+{RS_PARAM}\s*=\s*\{{\s*({_NUM})\s*\+\s*corner_factor\s*\*\s*({_NUM})\s*\}}",
-                  _read(path), re.M)
-    if not m:
-        raise TcError(f"{path}: no line .param {RS_PARAM} = {{A + corner_factor * B}}")
-    return float(m.group(1)) + float(m.group(2))
+    if res_corner not in stack.RES_CORNERS:
+        raise TcError(f"resistor corner {res_corner!r}: only {', '.join(stack.RES_CORNERS)}")
+    try:
+        path = stack._continuous_dir() / f"parameters_res_{res_corner}.spice"
+    except stack.StackError as e:
+        raise TcError(str(e)) from None
+    try:
+        return stack._param(_read(path), RS_PARAM)
+    except stack.StackError as e:
+        raise TcError(f"{path}: {e}") from None
 
 
 @lru_cache(maxsize=None)

@@ -14,13 +14,8 @@ import tomllib
 from pathlib import Path
 
 from chitank import budget
-from chitank.inductor import pi
-from chitank.primitives.shield import Shield
-from chitank.primitives.spiral import OctagonSpiral
+from chitank.vco_spiral import CROWDING, SPIRAL, model
 
-SPIRAL = OctagonSpiral(3, 20, 2, 280, shield="met1")
-SHIELD_COVERAGE = 0.7348     # shield check on the built 250 um shield (run M2); stated for the 280 um one
-CROWDING = 0.11              # series R allowance for current crowding at w 20, dout 280 um (third review V7)
 W_N_UM, W_P_UM = 32 * 5.0, 40 * 5.0   # one side of each pair cell of the library
 PAIR_ID_MA = 1.5             # the pair benches' current a side
 PUSH_TAIL_MHZ_PER_V = 10.0   # the tail path's share of the pushing row's 30 MHz/V
@@ -34,8 +29,7 @@ def corners():
 
 def spiral_r_ohm(res, temp_c):
     """The spiral's differential parallel R at 2.44 GHz, its series R raised by CROWDING."""
-    m = pi.from_segments(SPIRAL.name, SPIRAL.segments(), SPIRAL.shape, SPIRAL.n, SPIRAL.w_um, SPIRAL.s_um,
-                         SPIRAL.dout_um, res, CAP_CORNER[res], temp_c, Shield(SPIRAL.dout_um), SHIELD_COVERAGE)
+    m = model(res, CAP_CORNER[res], temp_c)
     w = 2 * math.pi * budget.F_HZ
     ys = 1 / complex(m.rs_ohm(budget.F_HZ) * (1 + CROWDING), w * m.ls_nh * 1e-9) + 1j * w * m.cs_f
     return 1 / (ys + m.shunt_y(budget.F_HZ) / 2).real, m.ls_nh

@@ -7,7 +7,6 @@ import re
 import shlex
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,6 +17,7 @@ from chitank.bench import pnp as pnp_bench
 from chitank.bench import res as res_bench
 from chitank.bench.bias_tc import corrected_figures
 from chitank.primitives.bias_devices import BiasDevices
+from configs import whole
 from spicerun import run_ngspice
 from xschem_run import xschem_netlist
 
@@ -25,7 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 BENCHES = ROOT / "designs" / "vco" / "benches"
 SCHEMATICS = ("vco_bias", "vco_tail")
-LIB = dict(ra_w=0.69, ra_l=7.925, rb_w=2.85, rb_l=3.775, pnp_w=3.4, pnp_l=3.4, segments=2, count=8)
+LIB = dict(ra_w=0.69, rb_w=2.85, pnp_w=3.4, pnp_l=3.4, segments=2, count=8)
+POINTS = ("nominal", "vdd_low", "vddb_high", "vddb_low", "both_high", "both_low", "vddb_off")
 
 
 def kit_lib():
@@ -70,7 +71,7 @@ def mults(path):
 
 # ------------------------------------------------------------ the decks as signoff/vco.toml runs them
 
-CONFIG = tomllib.loads((ROOT / "signoff" / "vco.toml").read_text())
+CONFIG = whole(ROOT / "signoff" / "vco.toml")
 DECKS = [b for b in CONFIG.get("bench", []) if "deck" in b]
 
 
@@ -82,7 +83,8 @@ def test_each_deck_prints_its_rows_figures(nets, tmp_path, bench):
     printed = set(run_deck(ROOT / bench["deck"], nets, tmp_path, log=log))
     if "post" in bench:
         env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-        env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27", SIGNOFF_RES="", SIGNOFF_CAP="")
+        env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_RES="",
+                   SIGNOFF_CAP="")
         r = subprocess.run(shlex.split(bench["post"]), cwd=ROOT, env=env, capture_output=True, text=True,
                            timeout=120)
         assert r.returncode == 0, r.stdout + r.stderr
@@ -93,25 +95,35 @@ def test_each_deck_prints_its_rows_figures(nets, tmp_path, bench):
 
 
 def test_post_script_fails_on_a_run_without_figures(tmp_path):
+    """Operating points inside the supplies, but a log with no figure in it."""
+    for point in POINTS:
+        shutil.copy(CASES / "op_bounds_op.txt", tmp_path / f"op_{point}.txt")
     (tmp_path / "run.log").write_text("Error: no such vector vtail#branch\n")
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="100", SIGNOFF_RES="high", SIGNOFF_CAP="high")
-    post = next(b["post"] for b in DECKS if "post" in b)
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.62", SIGNOFF_TEMP="100", SIGNOFF_RES="high",
+               SIGNOFF_CAP="high")
+    post = next(b["post"] for b in DECKS if b["name"] == "bias")
+    assert shlex.split(post)[-len(POINTS):] == list(POINTS)
     r = subprocess.run(shlex.split(post), cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     assert r.returncode != 0 and "itail_ma missing" in r.stderr, r.stdout + r.stderr
 
 
 # ------------------------------------------------------------ second computations
 
+def segment_length(text, name):
+    """The length of each of a resistor's two equal segments, as the netlist gives it."""
+    lengths = {float(v) for v in re.findall(rf"^X{name}\d .* L=(\S+)", text, re.M)}
+    assert len(lengths) == 1, text
+    return lengths.pop()
+
+
 def test_ptat_current_against_dvbe_over_rb(nets, dc, tmp_path):
     """The sink's reference is the PTAT current times MP3 / MP2: against dVBE / R_B
-    of the pnp and res benches on the bias's devices at tt. The bias runs its pnps at
-    20 uA where the pnp bench puts 10 uA, and MN1 and MN2 sit at unequal VDS, so
-    the two agree within 5% (3.7% apart at bd2df49), not closer."""
+    of the pnp and res benches on the bias's devices at tt. The bias runs its pnps
+    at 20 uA where the pnp bench puts 10 uA, and MN3 (a diode) and MN4 (under the
+    cascode MN4C) sit at unequal VDS, so the two agree within 6%, not closer."""
     text = (nets / "vco_bias.spice").read_text()
-    rb_l = {float(v) for v in re.findall(r"^XRB\d .* L=(\S+)", text, re.M)}
-    assert len(rb_l) == 1, text
-    cell = BiasDevices(**dict(LIB, rb_l=rb_l.pop()))
+    cell = BiasDevices(**dict(LIB, ra_l=segment_length(text, "RA"), rb_l=segment_length(text, "RB")))
     net = tmp_path / f"{cell.name}.spice"
     net.write_text(cell.schematic())
     header = tmp_path / "tt.spice"
@@ -121,7 +133,7 @@ def test_ptat_current_against_dvbe_over_rb(nets, dc, tmp_path):
     m = mults(nets / "vco_bias.spice")
     gain = m["MP3"] / m["MP2"] * m["MN4"] / m["MN3"]
     ptat_ua = dc["idiode_ma"] * 1e3 / gain
-    assert ptat_ua == pytest.approx(dvbe_mv / r_b_kohm, rel=0.05)
+    assert ptat_ua == pytest.approx(dvbe_mv / r_b_kohm, rel=0.06)
 
 
 def test_tail_against_ratio_times_sink(nets, dc):
@@ -196,7 +208,9 @@ def test_corrected_figures_refuse_a_missing_log(tmp_path):
 # ------------------------------------------------------------ start-up
 
 def test_ramp_catches_a_cut_start_up_path(nets, tmp_path):
-    """The ramp bench on the bias with R_A's upper end on VSS: no current at all."""
+    """The ramp bench on the bias with MPU's source on VSS: no current at all at -40 C.
+    Warmer, the core leaves its zero-current state on leakage alone (tt at 27 C
+    does), so the case is run cold, where the start-up is what starts it."""
     sch = tmp_path / "designs" / "vco"
     sch.mkdir(parents=True)
     for name in SCHEMATICS:
@@ -205,8 +219,43 @@ def test_ramp_catches_a_cut_start_up_path(nets, tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     cut = netlist(sch, tmp_path / "nets")
-    assert run_deck(BENCHES / "bias_ramp.sp", cut, tmp_path)["err_pct"] > 90
-    assert run_deck(BENCHES / "bias_ramp.sp", nets, tmp_path / "nets")["err_pct"] < 10
+    assert run_deck(BENCHES / "bias_ramp.sp", cut, tmp_path, temp_c=-40)["err_pct"] > 90
+    assert run_deck(BENCHES / "bias_ramp.sp", nets, tmp_path / "nets", temp_c=-40)["err_pct"] < 10
+
+
+# ------------------------------------------------------------ supply sensitivity
+
+def vdd_terms_pct_per_v(figs):
+    """The tail's change per volt of VDD from the devices at the operating point: MT's
+    VSD follows VDD, and the sink's drain follows VDD through the cascode's output
+    conductance gds(MN4C) gds(MN4) / gm(MN4C)."""
+    tail = figs["mt_gds"] / figs["mt_id"]
+    sink = figs["mn4c_gds"] * figs["mn4_gds"] / figs["mn4c_gm"] / figs["mn4c_id"]
+    return 100 * tail, 100 * sink
+
+
+def uncascoded(nets, out):
+    """The netlists with MN4C taken out and MN4's drain on ISINK."""
+    out.mkdir()
+    text = (nets / "vco_bias.spice").read_text()
+    bias = re.sub(r"^XMN4C .*\n", "", text, flags=re.M).replace("XMN4 N4 D VSS", "XMN4 ISINK D VSS")
+    assert bias != text and "XMN4 ISINK D VSS" in bias
+    (out / "vco_bias.spice").write_text(bias)
+    shutil.copy(nets / "vco_tail.spice", out)
+    return out
+
+
+def test_supply_sensitivity_against_gds_over_gm(nets, dc, tmp_path):
+    """The bias bench's figure with VDD and VDDB moved together against the VDD terms
+    from gds and gm at tt, within a factor 1.5 (the VDDB path, about 1 %/V, makes the
+    rest). With MN4C taken out, the bench's figure leaves that factor."""
+    figs = run_deck(CASES / "bias_gm_gds.sp", nets, tmp_path)
+    tail, sink = vdd_terms_pct_per_v(figs)
+    computed = tail + sink
+    assert computed / 1.5 < dc["supply_pct_per_v"] < computed * 1.5
+    assert dc["supply_pct_per_v"] > dc["vddb_pct_per_v"]
+    plain = run_deck(BENCHES / "bias.sp", uncascoded(nets, tmp_path / "plain"), tmp_path / "plain")
+    assert plain["supply_pct_per_v"] > computed * 1.5
 
 
 # ------------------------------------------------------------ the budget's arithmetic

@@ -9,6 +9,8 @@ from pathlib import Path
 import pytest
 
 from chitank import build, tech
+from configs import whole
+from xschem_run import xschem_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = sorted(p for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
@@ -101,8 +103,9 @@ def test_garbled_bound_refused(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def project(tmp_path_factory):
-    """A root that holds the project's sources and venv by link and the library
-    cells built from source under build/primitives, as `make primitives` leaves them."""
+    """A root that holds the project's sources and venv by link, the library cells
+    built from source under build/primitives, as `make primitives` leaves them, and
+    the VCO's schematics netlisted under build/vco/spice, as `make vco` does."""
     root = tmp_path_factory.mktemp("root")
     for name in ("chitank", "designs", "signoff", "tests"):
         (root / name).symlink_to(ROOT / name)
@@ -110,7 +113,17 @@ def project(tmp_path_factory):
     (root / "build" / "venv").symlink_to(ROOT / "build" / "venv")
     assert (root / VENV_PYTHON).is_file(), f"no {VENV_PYTHON}: run `make venv`"
     assert build.main([str(ROOT / CELLS_TOML), str(root / "build" / "primitives")]) == 0
+    for sch in sorted((ROOT / "designs" / "vco").glob("*.sch")):
+        xschem_netlist(sch, root / "build" / "vco" / "spice")
     return root
+
+
+def cell_netlist(root, cell):
+    """A bench's cell as its schematic netlist: the library's or the VCO's."""
+    paths = [root / "build" / folder / "spice" / f"{cell}.spice" for folder in ("primitives", "vco")]
+    found = [p for p in paths if p.is_file()]
+    assert len(found) == 1, paths
+    return found[0]
 
 
 def header(run_dir):
@@ -142,8 +155,7 @@ def test_each_check_passes_on_the_clean_cells(project, config, name, command):
 def test_each_bench_prints_its_rows_figures_on_a_built_cell(project, tmp_path, config, bench):
     """One tt run of the bench on its cell's schematic netlist, as signoff gives
     a corner: every figure that a spec row reads from this bench is printed."""
-    spice = project / "build" / "primitives" / "spice" / f"{bench['cell']}.spice"
-    assert spice.is_file(), spice
+    spice = cell_netlist(project, bench["cell"])
     run_dir = tmp_path / "run"
     run_dir.mkdir()
     env = {"SIGNOFF_NETLIST": str(spice), "SIGNOFF_HEADER": str(header(tmp_path)),
@@ -153,8 +165,6 @@ def test_each_bench_prints_its_rows_figures_on_a_built_cell(project, tmp_path, c
     r = run_as_written(project, bench["command"], env)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     printed = set(FIGURE.findall(r.stdout))
-    config_text = load(ROOT / "signoff" / config)
-    limits = load(ROOT / config_text["include"]) if "include" in config_text else {}
-    wanted = {s["figure"].split(".", 1)[1] for s in config_text.get("spec", []) + limits.get("spec", [])
+    wanted = {s["figure"].split(".", 1)[1] for s in whole(ROOT / "signoff" / config).get("spec", [])
               if s["figure"].split(".", 1)[0] == bench["name"]}
     assert wanted <= printed, (wanted - printed, r.stdout[-2000:])

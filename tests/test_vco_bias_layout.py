@@ -71,6 +71,7 @@ def kit_size(model):
 
 def test_bias_sizes_are_the_schematics():
     bias, a = VcoBias(BIAS_SCH), attributes(BIAS_SCH)
+    assert set(bias.mos) | {"MN3", "MN4"} == {name for name in a if name.startswith("M")}
     for name, mos in bias.mos.items():
         assert (mos.w_um, mos.l_um, mos.nf, mos.m) == (float(a[name]["W"]), float(a[name]["L"]),
                                                        int(a[name]["mult"]), 1)
@@ -139,56 +140,64 @@ def dummy_lines(cell):
             for name, row, s, b in rows]
 
 
+SOURCES = {"vco_bias": (VcoBias, BIAS_SCH), "vco_tail": (VcoTail, TAIL_SCH)}
+CELLS = list(SOURCES)
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
+    """The folder and build(name): a cell and its LVS netlist, built on first use, so
+    that a cell its generator refuses fails its own tests and not the other's."""
     out = tmp_path_factory.mktemp("vco")
-    netlists = out / "xschem"
-    netlists.mkdir()
-    cells = {}
-    for cls, sch in ((VcoBias, BIAS_SCH), (VcoTail, TAIL_SCH)):
-        cell = cls(sch)
-        build_cell(cell, out)
-        text = xschem_netlist(sch, netlists).read_text()
-        lvs = netlists / f"{cell.name}_lvs.spice"
-        lvs.write_text(text.replace("\n.ends", "\n" + "\n".join(dummy_lines(cell)) + "\n.ends"))
-        cells[cell.name] = (cell, lvs)
-    return out, cells
+    done = {}
 
+    def build(name):
+        if name not in done:
+            cls, sch = SOURCES[name]
+            cell = cls(sch)
+            build_cell(cell, out)
+            text = xschem_netlist(sch, out / "xschem").read_text()
+            lvs = out / "xschem" / f"{cell.name}_lvs.spice"
+            lvs.write_text(text.replace("\n.ends", "\n" + "\n".join(dummy_lines(cell)) + "\n.ends"))
+            done[name] = (cell, lvs)
+        return done[name]
 
-CELLS = ["vco_bias", "vco_tail"]
+    return out, build
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_build_writes_no_schematic(built, name):
-    out, _cells = built
+    out, build = built
+    build(name)
     assert (out / "gds" / f"{name}.gds").is_file()
     assert not (out / "spice" / f"{name}.spice").exists()
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_magic_full_drc_is_clean(built, name):
-    out, cells = built
-    count, why = magic_full_drc(out, cells[name][0])
+    out, build = built
+    count, why = magic_full_drc(out, build(name)[0])
     assert count == 0, why
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_kit_klayout_drc_is_clean(built, name):
-    out, cells = built
-    assert not kit_klayout_drc(out, cells[name][0])
+    out, build = built
+    assert not kit_klayout_drc(out, build(name)[0])
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_netgen_lvs_matches_the_xschem_netlist(built, name):
-    out, cells = built
-    cell, lvs = cells[name]
+    out, build = built
+    cell, lvs = build(name)
     report = netgen_lvs(out, cell, lvs)
     assert "Final result: Circuits match uniquely." in report, report[-3000:]
 
 
-@pytest.mark.parametrize("name, groups", [("vco_bias", 8), ("vco_tail", 1)])
+@pytest.mark.parametrize("name, groups", [("vco_bias", 20), ("vco_tail", 1)])
 def test_guard_ring_check_passes(built, name, groups):
-    out, _cells = built
+    out, build = built
+    build(name)
     result = guard_ring.check(str(out / "gds" / f"{name}.gds"))
     assert not result.errors, result.errors
     assert len(result.groups) == groups

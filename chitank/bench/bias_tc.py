@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from chitank import budget
-from chitank.bench import BenchError, corner_of_env, env, restc
+from chitank.bench import BenchError, corner_of_env, env, op_bounds, restc
 
 FIGURES = ("itail_ma", "ivdd_ma")
 
@@ -25,13 +25,17 @@ def corrected_figures(log, temp_c, res_corner):
     return out
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
+        checked = op_bounds.check_points(argv)
         res, _cap, temp_c = corner_of_env()
         out = corrected_figures(Path(env("SIGNOFF_DIR")) / "run.log", temp_c, res)
     except BenchError as e:
         print(f"chitank.bench.bias_tc: {e}", file=sys.stderr)
         return 1
+    for line in checked:
+        print(line, file=sys.stderr)
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -28,29 +28,38 @@ ROUTE_RULES = (
 )
 
 # the bias's parts: the schematic's transistors, the sink mirror and the bias devices
-PFETS = ("MP1", "MP2", "MP3")
-NFETS = ("MN1", "MN2", "MS1", "MS2")
-TOP_ROW = ("MP1", "MP2", "MP3", "MS1", "MS2")
-BOTTOM_ROW = ("MN1", "MN2", "devices", "sink")
+PFETS = ("MP1", "MP2", "MP3", "MP4", "MP5", "MA3", "MA4", "MPU")
+NFETS = ("MA1", "MA2", "MA5", "MA6", "MNA", "MN5", "MS1", "MS2", "MS3", "MSX", "MN4C")
+TOP_ROW = ("MA3", "MA4", "MP1", "MP2", "MP3", "MP4", "MN5", "MP5", "MS3", "MNA", "MS2", "MPU", "MS1")
+BOTTOM_ROW = ("MA1", "MA2", "devices", "MA5", "MA6", "sink", "MN4C", "MSX")
 
 # the nets of designs/vco/vco_bias.sch as (part, port); a Mos or mirror's B is its
 # ring, and the sink's S plate is joined to its ring inside the part
 NETS = {
     "VDDB": [("MP1", "S"), ("MP1", "B"), ("MP2", "S"), ("MP2", "B"), ("MP3", "S"), ("MP3", "B"),
-             ("devices", "RA1")],
-    "ISINK": [("sink", "OUT")],
-    "VSS": [("MN1", "B"), ("MN2", "B"), ("MS1", "S"), ("MS1", "B"), ("MS2", "S"), ("MS2", "B"),
-            ("sink", "B"), ("devices", "C"), ("devices", "B")],
-    "A": [("MP1", "D"), ("MN1", "D"), ("MN1", "G"), ("MN2", "G"), ("MS2", "G")],
-    "B": [("MP1", "G"), ("MP2", "G"), ("MP2", "D"), ("MP3", "G"), ("MN2", "D"), ("MS1", "D")],
+             ("MP4", "S"), ("MP4", "B"), ("MP5", "S"), ("MP5", "B"), ("MA3", "S"), ("MA3", "B"),
+             ("MA4", "S"), ("MA4", "B"), ("MPU", "S"), ("MPU", "B"), ("devices", "RA1")],
+    "ISINK": [("MSX", "D"), ("MN4C", "D")],
+    "VSS": [("MA1", "B"), ("MA2", "B"), ("MA5", "S"), ("MA5", "B"), ("MA6", "S"), ("MA6", "B"),
+            ("MNA", "S"), ("MNA", "B"), ("MN5", "S"), ("MN5", "B"), ("MS1", "S"), ("MS1", "B"),
+            ("MS2", "S"), ("MS2", "B"), ("MS3", "S"), ("MS3", "B"), ("MSX", "S"), ("MSX", "B"),
+            ("MN4C", "B"), ("MPU", "G"), ("sink", "B"), ("devices", "C"), ("devices", "B")],
+    "G": [("MP1", "G"), ("MP2", "G"), ("MP3", "G"), ("MP4", "G"), ("MP5", "G"), ("MA4", "D"),
+          ("MA2", "D"), ("MS1", "D")],
+    "P": [("MA3", "D"), ("MA3", "G"), ("MA4", "G"), ("MA1", "D")],
+    "E1": [("MP1", "D"), ("MA2", "G"), ("devices", "E1")],
+    "X": [("MP2", "D"), ("MA1", "G"), ("devices", "RB1")],
     "D": [("MP3", "D"), ("sink", "IN")],
-    "E1": [("MN1", "S"), ("devices", "E1")],
-    "X": [("MN2", "S"), ("devices", "RB1")],
+    "VB": [("MP4", "D"), ("MN5", "D"), ("MN5", "G"), ("MA6", "G"), ("MN4C", "G")],
+    "SD": [("MP5", "D"), ("MS2", "G"), ("MS3", "D")],
+    "S": [("MA1", "S"), ("MA2", "S"), ("MA5", "D"), ("MA6", "D")],
+    "NA": [("devices", "RA2"), ("MA5", "G"), ("MNA", "D"), ("MNA", "G"), ("MS3", "G")],
+    "SU": [("MPU", "D"), ("MS1", "G"), ("MS2", "D"), ("MSX", "G")],
+    "N4": [("sink", "OUT"), ("MN4C", "S")],
     "E8": [("devices", "RB2"), ("devices", "E8")],
-    "SU": [("devices", "RA2"), ("MS1", "G"), ("MS2", "D")],
 }
 # channel tracks, bottom to top: the bottom row's nets low, the top row's high
-TRACKS = ("E8", "X", "E1", "VSS", "SU", "A", "D", "B", "VDDB")
+TRACKS = ("E8", "N4", "ISINK", "S", "X", "E1", "P", "VSS", "SU", "NA", "VB", "G", "D", "SD", "VDDB")
 
 # moves of the top row tried, in metal3 pitches
 ROW_STEPS = 20
@@ -406,9 +415,9 @@ class VcoTail:
 
 
 class VcoBias:
-    """The VCO's bias: the PTAT core, its start-up and the sink mirror, each
-    transistor of the schematic in its own ring, and the bias devices; ports
-    VDDB, ISINK, VSS."""
+    """The VCO's bias: the amplifier-held PTAT core, its start-up and the cascoded
+    sink, each transistor of the schematic in its own ring (the sink mirror MN3 and
+    MN4 in one), and the bias devices; ports VDDB, ISINK, VSS."""
 
     primitive = "vco_bias"
     keys = ("schematic",)
@@ -477,8 +486,7 @@ class VcoBias:
             raise ParameterError(f"the channel's metal3 lines find no room with the top row moved "
                                  f"by up to {ROW_STEPS - 1} pitches")
         shapes, boxes = channel.shapes(placed)
-        ports = {"VDDB": (METAL2, boxes["VDDB"]), "ISINK": parts["sink"].pins["OUT"],
-                 "VSS": (METAL2, boxes["VSS"])}
+        ports = {net: (METAL2, boxes[net]) for net in self.ports}
         return {"parts": parts, "shapes": shapes, "tracks": boxes, "ports": ports}
 
     def bbox_nm(self):

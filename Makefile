@@ -1,5 +1,6 @@
 # chitank build. `make`: build every layout and netlist from source, then sign
-# off the VCO. `make test`: the tests. Both set up their own Python
+# off the VCO at the specification's corners and at the crossings of its ranges.
+# `make test`: the tests. Both set up their own Python
 # environment from pyproject.toml in build/venv.
 PYTHON ?= python3
 VENV := build/venv
@@ -11,9 +12,9 @@ VCO_SCH := designs/vco/vco_bias.sch designs/vco/vco_tail.sch
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all venv primitives vco signoff signoff-primitives signoff-vco test clean
+.PHONY: all venv primitives vco signoff signoff-primitives signoff-vco signoff-vco-crossings test clean
 
-all: primitives vco signoff-vco
+all: primitives vco signoff-vco signoff-vco-crossings
 
 $(VENV)/done: pyproject.toml
 	rm -rf $(VENV)
@@ -45,7 +46,10 @@ signoff-primitives: primitives
 signoff-vco: vco
 	signoff run signoff/vco.toml
 
-signoff: signoff-primitives signoff-vco
+signoff-vco-crossings: vco
+	signoff run signoff/vco_crossings.toml
+
+signoff: signoff-primitives signoff-vco signoff-vco-crossings
 
 test: $(VENV)/done
 	$(PY) -m pytest -q

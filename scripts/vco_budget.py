@@ -1,11 +1,18 @@
 #!/usr/bin/env python3
 """The VCO's per-corner current budget table (docs/vco.md), from sign-off runs.
 
-    build/venv/bin/python scripts/vco_budget.py PRIMITIVES_SPEC VCO_SPEC
+    build/venv/bin/python scripts/vco_budget.py PRIMITIVES_SPEC VCO_SPEC [CROSSINGS_SPEC]
+    build/venv/bin/python scripts/vco_budget.py --rows VCO_SPEC CROSSINGS_SPEC
+    build/venv/bin/python scripts/vco_budget.py --dfdi DFDI_SPEC VCO_SPEC
 
 PRIMITIVES_SPEC is the spec folder of a run of signoff/primitives.toml (gm/Id
 tables, the pair benches' gds, bank3 and the varactor at the worst code);
-VCO_SPEC one of signoff/vco.toml holding the bias bench (the tail current).
+VCO_SPEC one of signoff/vco.toml holding the bias bench (the tail current);
+CROSSINGS_SPEC one of signoff/vco_crossings.toml, whose bias benches' figures
+are printed after those of VCO_SPEC. --rows prints the bias rows of both
+configurations with their least and greatest values; --dfdi the core_dfdi
+bench's figures from `signoff sim signoff/vco.toml core_dfdi` (DFDI_SPEC) and the
+pushing that the tail path gives with the bias bench's supply sensitivity.
 """
 import csv
 import math
@@ -22,8 +29,8 @@ PUSH_TAIL_MHZ_PER_V = 10.0   # the tail path's share of the pushing row's 30 MHz
 CAP_CORNER = {"nom": "nom", "high": "high", "low": "low"}
 
 
-def corners():
-    spec = tomllib.loads(Path("signoff/vco.limits.toml").read_text())
+def corners(limits="signoff/vco.limits.toml"):
+    spec = tomllib.loads(Path(limits).read_text())
     return [(c["name"], float(c["temp"]), c.get("res", "nom"), float(c["vdd"])) for c in spec["corner"]]
 
 
@@ -62,11 +69,88 @@ def spread(vco):
         raise budget.BudgetError(f"{path}: bias_spread's value unparsed") from None
 
 
+def row_values(spec):
+    """{row: [(where, value)]} of a sign-off run's values.csv."""
+    path = spec / "values.csv"
+    if not path.is_file():
+        raise budget.BudgetError(f"{path}: no such file")
+    out = {}
+    with path.open() as f:
+        for r in csv.DictReader(f):
+            try:
+                out.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+            except (KeyError, ValueError):
+                raise budget.BudgetError(f"{path}: a line unparsed: {r}") from None
+    return out
+
+
+def limits(config):
+    """{row: 'at most 2.75 mA'} of the bias rows of a configuration and the files it includes."""
+    text = tomllib.loads(Path(config).read_text())
+    include = text.get("include", [])
+    rows = [r for p in ([include] if isinstance(include, str) else include)
+            for r in tomllib.loads(Path(p).read_text()).get("spec", [])] + text.get("spec", [])
+    out = {}
+    for r in rows:
+        if r["name"].startswith("bias_"):
+            parts = [f"at least {r['min']:g}"] if "min" in r else []
+            parts += [f"at most {r['max']:g}"] if "max" in r else []
+            out[r["name"]] = " and ".join(parts) + (f" {r['unit']}" if r.get("unit") else "")
+    return out
+
+
+def rows_table(vco, crossings):
+    """The bias rows of both configurations: limit, least and greatest with where."""
+    runs = ((limits("signoff/vco.toml"), row_values(vco)), (limits("signoff/vco_crossings.toml"), row_values(crossings)))
+    names = list(dict.fromkeys([n for lim, _v in runs for n in lim]))
+
+    def span(values):
+        if not values:
+            return "-"
+        lo, hi = min(values, key=lambda v: v[1]), max(values, key=lambda v: v[1])
+        return f"{lo[1]:.4g} ({lo[0]}) to {hi[1]:.4g} ({hi[0]})"
+
+    print("| row | limit at the three corners | W1 | limit at the crossings | W2 |")
+    print("|---|---|---|---|---|")
+    for n in names:
+        cells = []
+        for lim, values in runs:
+            cells += [lim.get(n, "-"), span(values.get(n, [])) if n in lim else "-"]
+        print(f"| {n} | " + " | ".join(cells) + " |")
+
+
+def dfdi_tables(dfdi, vco, row_pct_per_v=15.0):
+    """f0, tail and swing of the core_dfdi bench at each corner, then the pushing that the
+    tail path gives: supply sensitivity x tail x |df/dItail|, as measured and at the row's limit."""
+    names = [c[0] for c in corners()]
+    got = {n: budget.figures(dfdi / "core_dfdi" / n / "command.log") for n in names}
+    for n in names:
+        g = got[n]
+        figs = [budget.need(g, k, "core_dfdi") for k in ("f_lo_ghz", "f_hi_ghz", "itail_lo_ma", "itail_hi_ma",
+                                                          "vpp_lo_v", "vpp_hi_v", "dfdi_mhz_per_ma")]
+        print(f"| {n} | {figs[0]:.4f} | {figs[1]:.4f} | {figs[2]:.3f} and {figs[3]:.3f} | "
+              f"{figs[4]:.2f} and {figs[5]:.2f} | {figs[6]:.1f} |")
+    print()
+    for n in names:
+        bias = budget.figures(vco / "bias" / n / "run.log")
+        itail = budget.need(bias, "itail_ma", "bias")
+        pct = budget.need(bias, "supply_pct_per_v", "bias")
+        slope = abs(budget.need(got[n], "dfdi_mhz_per_ma", "core_dfdi"))
+        print(f"| {n} | {itail:.3f} | {pct:.2f} | {pct / 100 * itail * slope:.1f} | "
+              f"{row_pct_per_v / 100 * itail * slope:.1f} |")
+
+
 def main(argv):
-    if len(argv) != 2:
+    if argv[:1] == ["--dfdi"] and len(argv) == 3:
+        dfdi_tables(Path(argv[1]), Path(argv[2]))
+        return 0
+    if argv[:1] == ["--rows"] and len(argv) == 3:
+        rows_table(Path(argv[1]), Path(argv[2]))
+        return 0
+    if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
-    prim, vco = (Path(a) for a in argv)
+    prim, vco = (Path(a) for a in argv[:2])
     rows = {}
     sigma = spread(vco)
     for name, temp_c, res, vdd in corners():
@@ -131,12 +215,15 @@ def main(argv):
     line("VDDB sensitivity the push share allows (%/V)", "vddb_limit", "{:.1f}")
     print()
     bench_table(vco, names)
+    if len(argv) == 3:
+        print()
+        bench_table(Path(argv[2]), [c[0] for c in corners("signoff/vco_crossings.limits.toml")])
     return 0
 
 
 BENCH_FIGURES = (
-    ("bias", "run.log", ("itail_ma", "idiode_ma", "ivdd_ma", "ivddb_ua", "ratio", "vdd_drop_pct",
-                         "vddb_pct_per_v", "off_pct")),
+    ("bias", "run.log", ("itail_ma", "idiode_ma", "ivdd_ma", "ivddb_ua", "ratio", "headroom_v",
+                         "vdd_drop_pct", "vddb_pct_per_v", "supply_pct_per_v", "off_pct")),
     ("bias", "post.log", ("tc_factor", "itail_corr_ma", "ivdd_corr_ma")),
     ("bias_ramp", "run.log", ("itail_dc_ma", "itail_end_ma", "err_pct")),
     ("bias_powerup", "run.log", ("itail_dc_ma", "itail_200ns_ma", "dev_pct")),

@@ -175,7 +175,7 @@ def vdd_of_env():
         vdd = float(v)
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD = {v!r} is not a number") from None
-    if not vdd > 0:
+    if not (math.isfinite(vdd) and vdd > 0):
         raise BenchError(f"SIGNOFF_VDD = {v!r} is not a supply")
     return vdd
 

@@ -1,27 +1,16 @@
 """Bounds on the operating points that the bias decks write as ngspice ASCII rawfiles."""
-import math
 import re
 import sys
 from pathlib import Path
 
 from chitank.bench import BenchError, env
+from chitank.bench.bank import vdd_of_env
 
 MARGIN_V = 0.5
 LIMIT_MA = 10.0
 KINDS = ("voltage", "current")
 SCALES = ("time",)
 SHOWN = 5
-
-
-def vdd_of_env():
-    text = env("SIGNOFF_VDD")
-    try:
-        vdd_v = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a number") from None
-    if not (math.isfinite(vdd_v) and vdd_v > 0):
-        raise BenchError(f"SIGNOFF_VDD = {text!r} is not a supply")
-    return vdd_v
 
 
 def _count(header, key, path):

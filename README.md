@@ -22,8 +22,10 @@ Magic's extresist of a spiral's metal), the benches
 (`designs/primitives/cells.toml`), clean in DRC, LVS and extraction and signed
 off by `signoff/primitives.toml`. Of the VCO, the bias and its tail mirror are
 drawn in xschem (`designs/vco/vco_bias.sch`, `vco_tail.sch`), laid out from the
-primitives (`chitank/primitives/vco_bias.py`) and benched by `signoff/vco.toml`;
-their budget and figures are in `docs/vco.md`. Everything not built yet, or not met, is a row
+primitives (`chitank/primitives/vco_bias.py`) and benched by `signoff/vco.toml` at the
+specification's corners and by `signoff/vco_crossings.toml` at the crossings of its
+ranges (both include `signoff/vco_bias.part.toml`); their budget and figures are in
+`docs/vco.md`. Everything not built yet, or not met, is a row
 of `signoff/pending`, which CI prints.
 
 ## Set-up and the two commands
@@ -33,13 +35,13 @@ sky130A kit under `$PDK_ROOT` come with it), from a clone:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: sets up `build/venv` from `pyproject.toml`, builds every layout and netlist from source (`make primitives`, `make vco`), then signs off the VCO (`signoff run signoff/vco.toml`) |
+| `make` | the main job: sets up `build/venv` from `pyproject.toml`, builds every layout and netlist from source (`make primitives`, `make vco`), then signs off the VCO (`signoff run signoff/vco.toml`, then `signoff run signoff/vco_crossings.toml`) |
 | `make test` | sets up `build/venv` from `pyproject.toml` and passes the tests (pytest) |
 
 `make signoff-primitives` signs off the primitive test cells
 (`signoff run signoff/primitives.toml`). CI runs `bash .ci/run`, which calls
-`make test`, builds everything, runs `signoff run` whole on both
-configurations, fails when either fails, and prints `signoff/pending` and each
+`make test`, builds everything, runs `signoff run` whole on the three
+configurations, fails when one fails, and prints `signoff/pending` and each
 step's wall time.
 
 ## Tools the project needs
@@ -62,8 +64,9 @@ a flat region of its own before merging.
 
 ## The specification
 
-`signoff/primitives.limits.toml` and `signoff/vco.limits.toml` are locked
-copies of the specification; `signoff/primitives.toml` and `signoff/vco.toml`
+`signoff/primitives.limits.toml`, `signoff/vco.limits.toml` and
+`signoff/vco_crossings.limits.toml` are locked copies of the specification;
+`signoff/primitives.toml`, `signoff/vco.toml` and `signoff/vco_crossings.toml`
 include them. `signoff/pending` lists every row, cell and fault of the
 specification not yet built or met, with its reason.
 
@@ -75,7 +78,8 @@ chitank/            the library: magic.py tech.py stack.py geometry.py cells.py 
 designs/primitives/ cells.toml: the primitive test cells and their parameters
 designs/vco/        the VCO's schematics and symbols (the bias and the tail so far), cells.toml,
                     benches/ (ngspice decks that signoff runs)
-signoff/            primitives.toml vco.toml, the locked limits, pending
+signoff/            primitives.toml vco.toml vco_crossings.toml (with vco_bias.part.toml), the locked
+                    limits, pending, records/
 tests/              test_*.py; cases/ (inputs written here); fixtures/ (from elsewhere); faults/
 docs/               model.md (the inductor model's datasheet), tank.md (the bank and the coverage
                     study), devices.md (pairs, gm/Id, varactor, mirror), vco.md (the VCO's current

@@ -2,7 +2,8 @@
 
 Each finding of *Design review of the first-release plan* (R1 to R13), each case of
 issue 6 ("Cases from a second review of the plan") and each finding of its third review
-(C1, D1 to D3, T1 to T3, V1 to V7; section 3), with the test or run that shows it
+(C1, D1 to D3, T1 to T3, V1 to V7; section 3) and fourth review (X1, X2, F1 to F5;
+section 4), with the test or run that shows it
 handled, what that run printed, and its state. The plan is *chitank: architecture of the
 first release*; its sections are cited as "plan, section N".
 
@@ -171,3 +172,35 @@ All on the session's machine (8 cores), 2026-12-25.
 | V5 | Pushing where the core is voltage-limited. | push bench | - | not built yet (issue 16) |
 | V6 | Transients of the extracted tile are slow. | merged fingers and the budget page | - | not built yet (issue 15) |
 | V7 | The model's Rs leaves out current crowding. | the budget's allowance (scripts/vco_budget.py, CROWDING) | the spiral octagon n 3, w 20, dout 280 um takes its series R 11% above the model's (the review's figure at that size); Rp at ss 291 ohm with it | met by allowance (V2); no crowding term in the model |
+
+## 4. Fourth review: the bias and tail at the crossings
+
+The fourth review (*Design review of the first-release plan*, section "Fourth review: the
+bias and tail as built, at the crossings") worked the bias of issue 14 through at the
+crossings of the specification's ranges. Issue 20 answers X1, F1, F2 and F5 with the
+reworked bias of *chitank: VCO design notes*, section 1; X2, F3 and F4 belong to the next
+issue.
+
+### Runs quoted
+
+W0 to W3 as *chitank: VCO design notes*, section 6, gives them; all on the session's
+machine, 2026-12-25.
+
+| run | command | what it printed, in short |
+|---|---|---|
+| W0 | `make primitives`, `signoff run signoff/primitives.toml` | SIGNOFF OPEN, open only by the rows of signoff/pending; the budget's device figures |
+| W1 | `make vco`, `signoff run signoff/vco.toml` | PASS drc, lvs, pex, lock; OPEN spec by the VCO's own rows; every bias row met |
+| W2 | `signoff run signoff/vco_crossings.toml` | PASS drc, lvs, pex, lock; OPEN spec: the VCO's rows and bias_ivdd_corr at the three hot crossings with the resistors low, all on signoff/pending |
+| W3 | `signoff sim signoff/vco.toml core_dfdi` | df/dItail -76.5 (tt), -27.4 (ss), -105.5 (ff) MHz/mA |
+
+### Findings
+
+| # | finding, in short | test or run that shows it handled | result | state |
+|---|---|---|---|---|
+| X1 | At slow and cold on 1.62 V the bias core ran out of headroom: MP1 in triode, E1 - X 21 mV, a tail of 0.567 mA. | the bias benches at slow_cold in signoff/vco_crossings.toml (W2); the drops of every branch there (*VCO design notes*, section 3); startup_gain and powerup_swing there wait for the VCO | an amplifier holds E1 and X level, so no diode stacks on VBE: MP1 and MP2 keep 0.76 V, X - E1 0.2 mV, the tail 1.176 mA (the PTAT current at -40 C with R_B high); power-up within 0.38% at 200 ns, the 1 ms ramp within 0.0002% | met for the bias (W2); the VCO's rows there open (vco_crossings:spec:*) |
+| X2 | The largest current falls at fast, hot, res low; the least loop gain at ss, hot, res high. | the budget over the crossings | the bias bench's current from VDD is 2.966 mA at most (fast_hot_high_supply, row bias_ivdd_most, W2), but corrected for the resistor's tc it is 3.42 to 3.53 mA at the three hot crossings with the resistors low against 2.75 | not built yet (next issue); listed as vco_crossings:spec:bias_ivdd_corr |
+| F1 | The tail moved 40 to 45 %/V with VDD and VDDB together, and df/dItail turns that into pushing. | row bias_supply_sensitivity (at most 15 %/V) at every corner of both configurations; the core_dfdi bench (W3); tests/test_bench_bias.py `test_supply_sensitivity_against_gds_over_gm` | 4.2 to 7.3 %/V at the three corners (W1), 3.7 to 13.8 %/V at the crossings (W2, slow_cold worst); df/dItail -76.5, -27.4, -105.5 MHz/mA; the tail path's pushing 6.7, 4.0, 7.4 MHz/V as measured, 21.0, 8.2, 26.3 MHz/V at the row's limit (*VCO design notes*, section 3) | met (W1, W2); the push bench waits for the VCO |
+| F2 | The bias bench moved VDDB alone with the tail at a fixed VSD. | the reworked bias deck: the tail into a DC copy of the pairs, both supplies moved (bias.supply_pct_per_v); VDDB alone and case 5 kept | as F1; VDDB alone 1.0 to 1.7 %/V, VDD 30 mV low 0.08 to 0.41% | met (W1, W2) |
+| F3 | The reference's noise reaches the tail through 1:96. | a .noise deck and the RC low-pass on MT's gate | - | not built yet (next issue) |
+| F4 | The varactor is benched above the running core's mean level. | the varactor at the mean level | - | not built yet (next issue) |
+| F5 | One bias run printed a figure from an operating point with a 14 mA tail and a node at 6.9e15 V. | chitank/bench/op_bounds.py on every DC point of the three bias decks (post scripts); tests/test_op_bounds.py: the 6.9e15 V node and the 14 mA tail planted, cases just inside and just past each bound, only the last point counted, missing and garbled files and supply | every point inside the supplies in W1 and W2; before the decks reached their points by a power-up, signoff's ngspice settled there at tt and in 6 of 10 samples (12.3 to 12.8 mA of tail), and the check failed those runs | met (W1, W2, tests) |

@@ -144,6 +144,30 @@ held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
 | signoff-vco | `signoff run signoff/vco.toml`: drc, lvs and pex of vco_bias and vco_tail; the benches bias (5 operating points and its post script), bias_ramp (1.2 ms transient) and bias_powerup (1 us transient) at 3 corners, and bias at 10 mismatch samples | 32 | s |
 | total | | 563 | s |
 
+### After issue 20 (the bias at the crossings)
+
+Run C20: `bash .ci/run` on a fresh clone of commit ef76f06, 2026-12-25, 23:35 to 23:51 UTC,
+held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
+`env -i PATH=/usr/local/bin:/usr/bin:/bin TERM=dumb`. Exit 0, CI PASS. Step times as
+`.ci/run` printed them.
+
+| step | what it runs | wall time, 2 cores | unit |
+|---|---|---|---|
+| install | tool check, `make venv` | 7 | s |
+| test | `make test`: 1665 passed, 12 xfailed (the reworked bias's layout with both DRC decks, netgen LVS and the guard-ring check; the bias decks on the xschem netlists, the cut start-up at -40 C and the supply sensitivity with and without the cascode; the operating-point check's cases; the core_dfdi bench at tt on the xschem tail, some 60 s) | 604 | s |
+| build-primitives | `make primitives`: 12 cells | 4 | s |
+| build-vco | `make vco`: vco_bias and vco_tail, Tcl, Magic, GDS, and xschem's two netlists | 2 | s |
+| signoff-primitives | `signoff run signoff/primitives.toml`: as after issue 13 | 94 | s |
+| signoff-vco | `signoff run signoff/vco.toml`: drc, lvs and pex of vco_bias and vco_tail; bias (7 points, each the end of a 4 us power-up, and its post script), bias_ramp (1.2 ms transient) and bias_powerup (1 us transient) at 3 corners, and bias at 10 mismatch samples | 107 | s |
+| signoff-crossings | `signoff run signoff/vco_crossings.toml`: the same cells and benches at 6 corners and 10 samples | 160 | s |
+| total | | 978 | s |
+
+The core_dfdi bench is not in these runs: no row reads it, and signoff's `run` leaves such a
+bench out. On the extracted tail it takes 76 to 79 s a corner on one core (three runs of
+`signoff sim signoff/vco.toml core_dfdi`, one corner each), 15 to 17 s on the xschem
+netlist; run W3 of *chitank: VCO design notes* took 90 s for its three corners on six
+cores.
+
 ## Plan (count x cost)
 
 The rows of the plan's budget (*chitank: architecture of the first release*,
@@ -152,11 +176,12 @@ keep the plan's estimate and say so.
 
 | item | runs | planned, on 2 cores | measured, on 2 cores | state |
 |---|---|---|---|---|
-| build and tests | - | 4 min | 400 s (install, test, builds; after issue 13); 352 s after issue 10 | measured, this page: over the plan's 4 min, inside the total |
+| build and tests | - | 4 min | 617 s (install, test, builds; after issue 20); 400 s after issue 13; 352 s after issue 10 | measured, this page: over the plan's 4 min, inside the total |
 | primitives sign-off (<= 12 cells) | 12 cells now | 5 min | 151 s (issue 13, two CI runs side by side); 100 s for 12 cells with every bench and both faults (issue 10); 100 s (issue 9); 31 s (issue 8) | measured, this page |
-| vco DRC, LVS, pex | - | 3 min | 13 s for the bias and the tail cells (run C14) | the tile not built yet |
-| bias benches (3 corners, 10 samples) | 19 | - | 31 s (run C14, signoff's spec group on vco.toml) | measured |
+| vco DRC, LVS, pex | - | 3 min | 16 s for the bias and the tail cells (run C20); 13 s (run C14) | the tile not built yet |
+| bias benches (3 corners, 10 samples) | 39 | - | 106 s (run C20, signoff's spec group on vco.toml); 31 s before the points became power-ups (run C14) | measured |
 | edges, tune, current, startup, push (3 corners) | 6 + 48 + 12 + 3 + 30 | 17 min | - | not built yet |
 | pn (3 corners, 2 K each) | 6 | 3 min | - | not built yet |
 | faults with rebuilds | 6 + 3 | 5 min | 7 s for shield_slots_filled and guard_ring_deleted on the primitives | the VCO's faults not built yet |
-| total | | about 37 min of the 60 | 563 s (after issue 14); 558 s (after issue 13); 452 s (after issue 10) | |
+| crossings: edges, current, startup at 6 corners (fourth review) | 12 + 6 + 18 | 10 min | 160 s for the bias's cells and benches at 6 corners and 10 samples (run C20) | the VCO's benches not built yet |
+| total | | about 37 min of the 60 | 978 s (after issue 20); 563 s (after issue 14); 558 s (after issue 13); 452 s (after issue 10) | |

@@ -146,7 +146,7 @@ held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
 
 ### After issue 20 (the bias at the crossings)
 
-Run C20: `bash .ci/run` on a fresh clone of commit ef76f06, 2026-12-25, 23:35 to 23:51 UTC,
+Run C20: `bash .ci/run` on a fresh clone of commit ef76f06, 2026-12-25, 23:30 to 23:46 UTC,
 held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
 `env -i PATH=/usr/local/bin:/usr/bin:/bin TERM=dumb`. Exit 0, CI PASS. Step times as
 `.ci/run` printed them.
@@ -163,10 +163,10 @@ held to 2 cores (`taskset -c 0,1`), with an empty HOME and the bare environment
 | total | | 978 | s |
 
 The core_dfdi bench is not in these runs: no row reads it, and signoff's `run` leaves such a
-bench out. On the extracted tail it takes 76 to 79 s a corner on one core (three runs of
-`signoff sim signoff/vco.toml core_dfdi`, one corner each), 15 to 17 s on the xschem
-netlist; run W3 of *chitank: VCO design notes* took 90 s for its three corners on six
-cores.
+bench out. On the extracted tail it took 76 to 79 s a corner, run one corner at a time,
+and 15 to 17 s on the xschem netlist; run W3 of *chitank: VCO design notes* took 90 s for
+its three corners on six cores. The C20 run shared the machine with runs W0 to W3, on
+other cores.
 
 ## Plan (count x cost)
 

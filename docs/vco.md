@@ -176,8 +176,8 @@ drops of the reworked bias there, from the operating point that run W2's bias be
 | MD, MN4C, MN4 | VSG 1.199, VDS 0.210, VDS 0.211 | 1.62 |
 | MT, PMOS pair, NMOS pair | VSD 0.227, VSG 0.697, VGS 0.696 | 1.62 |
 
-X sits 0.2 mV above E1 there and the tail is 1.176 mA, the PTAT current of -40 C with R_B high,
-not a starved one. The tail's own VSD (0.227 V) is what the pairs leave at slow and cold:
+X sits 0.2 mV above E1 there and the tail is 1.176 mA, the PTAT current of -40 C with
+R_B high, not a starved one. The tail's own VSD (0.227 V) is what the pairs leave at slow and cold:
 their VSG and VGS at -40 C take 1.39 V of the 1.62.
 
 ### Both supplies (F1, F2)
@@ -187,8 +187,9 @@ together by 50 mV either side, at every corner of both configurations. The earli
 moved the tail by VDDB through its core (MN2's drain followed VDDB, and so did MP1's
 VSD), and by VDD through MN4's drain and MT's VSD. Now the amplifier holds E1 and X level
 whatever VDDB does (the VDDB-alone figure is 1.0 to 1.7 %/V), MN4C holds MN4's drain
-(0.1 to 0.8 %/V in the scratch runs of attempt 3), and what is left is MT: its VSD follows VDD one for one, and at slow
-and cold it has 0.23 V. The worst corner is slow_cold, 13.8 %/V (run W2).
+(0.1 to 0.8 %/V in the scratch runs of attempt 3), and what is left is MT: its VSD
+follows VDD one for one, and at slow and cold it has 0.23 V. The worst corner is
+slow_cold, 13.8 %/V (run W2).
 
 The F5 finding is handled in the benches: every DC point of the three bias decks is
 written (op_<point>.txt) and the post scripts fail a run whose point has a node outside

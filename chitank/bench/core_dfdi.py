@@ -1,13 +1,11 @@
 """The core_dfdi bench: df/dItail of the core on the spiral model's tank."""
 import dataclasses
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from chitank.bench import BenchError, corner_of_env, env
+from chitank.bench import BenchError, bank, corner_of_env, env
 from chitank.bench.bank import ports_of, vdd_of_env
 from chitank.inductor import ModelError, pi, writers
 from chitank.vco_spiral import CROWDING, SPIRAL, model
@@ -87,20 +85,17 @@ def fill(deck_text, includes, params):
 
 
 def run_ngspice(deck_path, log_path):
-    """ngspice -b on one thread; its output. An error or a failed measure is a BenchError."""
-    environ = dict(os.environ, OMP_NUM_THREADS="1")
+    """bank.run_ngspice, with this deck's own failures named: a measure past the run's
+    end, a failed measure or an aborted run is a BenchError too."""
     try:
-        r = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
-                           cwd=Path(deck_path).parent, env=environ)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    text = r.stdout + r.stderr
-    Path(log_path).write_text(text)
-    if re.search(r"^\s*Error: measure .* out of interval", text, re.M):
-        raise BenchError(f"the last counted crossing lies past the run's end, so the oscillation is below "
-                         f"the deck's f_guess; see {log_path}")
-    if r.returncode != 0 or re.search(r"^\s*(Error|Fatal)\b|\berror:|failed!|aborted", text, re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_path} (exit {r.returncode}); see {log_path}")
+        text = bank.run_ngspice(deck_path, log_path)
+    except BenchError:
+        if re.search(r"^\s*Error: measure .* out of interval", Path(log_path).read_text(), re.M):
+            raise BenchError(f"the last counted crossing lies past the run's end, so the oscillation is below "
+                             f"the deck's f_guess; see {log_path}") from None
+        raise
+    if re.search(r"^\s*Fatal\b|failed!|aborted", text, re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path}; see {log_path}")
     return text
 
 

@@ -199,6 +199,7 @@ machine, 2026-12-25.
 |---|---|---|---|---|
 | X1 | At slow and cold on 1.62 V the bias core ran out of headroom: MP1 in triode, E1 - X 21 mV, a tail of 0.567 mA. | the bias benches at slow_cold in signoff/vco_crossings.toml (W2); the drops of every branch there (*VCO design notes*, section 3); startup_gain and powerup_swing there wait for the VCO | an amplifier holds E1 and X level, so no diode stacks on VBE: MP1 and MP2 keep 0.76 V, X - E1 0.2 mV, the tail 1.176 mA (the PTAT current at -40 C with R_B high); power-up within 0.38% at 200 ns, the 1 ms ramp within 0.0002% | met for the bias (W2); the VCO's rows there open (vco_crossings:spec:*) |
 | X2 | The largest current falls at fast, hot, res low; the least loop gain at ss, hot, res high. | the budget over the crossings | the bias bench's current from VDD is 2.966 mA at most (fast_hot_high_supply, row bias_ivdd_most, W2), but corrected for the resistor's tc it is 3.42 to 3.53 mA at the three hot crossings with the resistors low against 2.75 | not built yet (next issue); listed as vco_crossings:spec:bias_ivdd_corr |
+| X2a | Three statements gave as met bias figures that hold only with res_xhigh_po flat. | the crossings' core_current row of signoff/pending; *VCO design notes*, sections 2 and 3 | with the tc: 3.526 mA from VDD (W2), bias_supply_sensitivity failing at slow_low_passives | reworded |
 | F1 | The tail moved 40 to 45 %/V with VDD and VDDB together, and df/dItail turns that into pushing. | row bias_supply_sensitivity (at most 15 %/V) at every corner of both configurations; the core_dfdi bench (W3); tests/test_bench_bias.py `test_supply_sensitivity_against_gds_over_gm` | 4.2 to 7.3 %/V at the three corners (W1), 3.7 to 13.8 %/V at the crossings (W2, slow_cold worst); df/dItail -76.5, -27.4, -105.5 MHz/mA; the tail path's pushing 6.7, 4.0, 7.4 MHz/V as measured, 21.0, 8.2, 26.3 MHz/V at the row's limit (*VCO design notes*, section 3) | met (W1, W2); the push bench waits for the VCO |
 | F2 | The bias bench moved VDDB alone with the tail at a fixed VSD. | the reworked bias deck: the tail into a DC copy of the pairs, both supplies moved (bias.supply_pct_per_v); VDDB alone and case 5 kept | as F1; VDDB alone 1.0 to 1.7 %/V, VDD 30 mV low 0.08 to 0.41% | met (W1, W2) |
 | F3 | The reference's noise reaches the tail through 1:96. | a .noise deck and the RC low-pass on MT's gate | - | not built yet (next issue) |

@@ -98,9 +98,10 @@ Choices, from the table below:
 - **Mismatch: 3 sigma of 3%.** The tail's sigma over mean is a row (bias_spread), and
   the window of the tail is set so that the corrected total at ss stays under 3 mA with
   three times that spread.
-- **R_B: 2 x 1.88 um.** It puts the tail at ff 2.4% above the window's least (1.62 mA)
-  and the current from VDD at fast, hot and 1.98 V 1.1% below the crossings' 3 mA
-  (section 3).
+- **R_B: 2 x 1.88 um.** As simulated, it puts the tail at ff 2.4% above the window's
+  least (1.62 mA) and the current from VDD at fast, hot and 1.98 V 1.1% below the
+  crossings' 3 mA (section 3). Corrected for the resistor's tc, the current from VDD at
+  fast, hot and 1.98 V is over 3 mA (3.526 mA, section 5).
 
 The bias bench feeds the tail into a DC copy of the pairs (the pair sizes of *chitank:
 devices datasheet*, section 1, each cross-coupled side's gate on its drain and the PMOS
@@ -157,8 +158,10 @@ crossings with the resistors low (section 3), where the corrected current is 3.4
 
 The fourth review worked the earlier bias through at the crossings of the specification's
 ranges and found it starved at slow and cold (X1) and the tail moving 41 to 47.5 %/V when
-VDD and VDDB move together into the pairs (F1, F2). Both are met now at the three corners
-and the six crossings of `signoff/vco_crossings.limits.toml`.
+VDD and VDDB move together into the pairs (F1, F2). Both are met as simulated, with
+res_xhigh_po flat over temperature, at the three corners and the six crossings of
+`signoff/vco_crossings.limits.toml`. Counted with the resistor's tc, the supply figure
+fails at slow_low_passives (below).
 
 ### Headroom at slow and cold (X1)
 
@@ -182,14 +185,22 @@ their VSG and VGS at -40 C take 1.39 V of the 1.62.
 
 ### Both supplies (F1, F2)
 
-The row bias_supply_sensitivity holds the tail's change to 15 %/V with VDD and VDDB moved
-together by 50 mV either side, at every corner of both configurations. The earlier bias
-moved the tail by VDDB through its core (MN2's drain followed VDDB, and so did MP1's
-VSD), and by VDD through MN4's drain and MT's VSD. Now the amplifier holds E1 and X level
-whatever VDDB does (the VDDB-alone figure is 1.0 to 1.7 %/V), MN4C holds MN4's drain
-(0.1 to 0.8 %/V in the scratch runs of attempt 3), and what is left is MT: its VSD
-follows VDD one for one, and at slow and cold it has 0.23 V. The worst corner is
-slow_cold, 13.8 %/V (run W2).
+As simulated, with the resistor flat, the row bias_supply_sensitivity holds the tail's
+change to 15 %/V with VDD and VDDB moved together by 50 mV either side, at every corner of
+both configurations. The earlier bias moved the tail by VDDB through its core (MN2's drain
+followed VDDB, and so did MP1's VSD), and by VDD through MN4's drain and MT's VSD. Now the
+amplifier holds E1 and X level whatever VDDB does (the VDDB-alone figure is 1.0 to
+1.7 %/V), MN4C holds MN4's drain (0.1 to 0.8 %/V in the scratch runs of attempt 3), and what
+is left is MT: its VSD follows VDD one for one, and at slow and cold it has 0.23 V. The
+worst corner is slow_cold, 13.8 %/V (run W2).
+
+With the resistor's tc the row fails at slow_low_passives (ss, 1.62 V, 100 C, res and
+cap low). There R_B is 16% below its flat value, so the tail is near its corrected
+3.218 mA (section 4) rather than the simulated 2.707 mA, and the larger VSG and VGS of
+the pairs leave MT less than the 0.333 V of run W2. MT's output conductance then takes
+the figure past 15 %/V in a run with the body's tc written on each res_xhigh_po
+instance (outside the named runs, not kept). signoff runs the resistor flat, so its
+10.84 %/V at that crossing (run W2) is the flat figure.
 
 The F5 finding is handled in the benches: every DC point of the three bias decks is
 written (op_<point>.txt) and the post scripts fail a run whose point has a node outside

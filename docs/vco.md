@@ -101,7 +101,7 @@ Choices, from the table below:
 - **R_B: 2 x 1.88 um.** As simulated, it puts the tail at ff 2.4% above the window's
   least (1.62 mA) and the current from VDD at fast, hot and 1.98 V 1.1% below the
   crossings' 3 mA (section 3). Corrected for the resistor's tc, the current from VDD at
-  fast, hot and 1.98 V is over 3 mA (3.526 mA, section 5).
+  fast, hot and 1.98 V is over 3 mA (3.526 mA, run W2, section 5).
 
 The bias bench feeds the tail into a DC copy of the pairs (the pair sizes of *chitank:
 devices datasheet*, section 1, each cross-coupled side's gate on its drain and the PMOS
@@ -195,9 +195,9 @@ is left is MT: its VSD follows VDD one for one, and at slow and cold it has 0.23
 worst corner is slow_cold, 13.8 %/V (run W2).
 
 With the resistor's tc the row fails at slow_low_passives (ss, 1.62 V, 100 C, res and
-cap low). There R_B is 16% below its flat value, so the tail is near its corrected
-3.218 mA (section 4) rather than the simulated 2.707 mA, and the larger VSG and VGS of
-the pairs leave MT less than the 0.333 V of run W2. MT's output conductance then takes
+cap low). There R_B is 16% below its flat value (tc factor 1.189), so the tail is near
+its corrected 3.218 mA rather than the simulated 2.707 mA (run W2, section 4), and the
+larger VSG and VGS of the pairs leave MT less than the 0.333 V of run W2. MT's output conductance then takes
 the figure past 15 %/V in a run with the body's tc written on each res_xhigh_po
 instance (outside the named runs, not kept). signoff runs the resistor flat, so its
 10.84 %/V at that crossing (run W2) is the flat figure.

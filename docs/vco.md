@@ -197,10 +197,10 @@ worst corner is slow_cold, 13.8 %/V (run W2).
 With the resistor's tc the row fails at slow_low_passives (ss, 1.62 V, 100 C, res and
 cap low). There R_B is 16% below its flat value (tc factor 1.189), so the tail is near
 its corrected 3.218 mA rather than the simulated 2.707 mA (run W2, section 4), and the
-larger VSG and VGS of the pairs leave MT less than the 0.333 V of run W2. MT's output conductance then takes
-the figure past 15 %/V in a run with the body's tc written on each res_xhigh_po
-instance (outside the named runs, not kept). signoff runs the resistor flat, so its
-10.84 %/V at that crossing (run W2) is the flat figure.
+larger VSG and VGS of the pairs leave MT less than the 0.333 V of run W2. MT's output
+conductance then takes the figure past 15 %/V in a run with the body's tc written on
+each res_xhigh_po instance (outside the named runs, not kept). signoff runs the
+resistor flat, so its 10.84 %/V at that crossing (run W2) is the flat figure.
 
 The F5 finding is handled in the benches: every DC point of the three bias decks is
 written (op_<point>.txt) and the post scripts fail a run whose point has a node outside
